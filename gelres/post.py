@@ -1,0 +1,121 @@
+"""Figures of the whole-stage benches, read from the tables their decks write.
+
+Run as `python3 -m gelres.post BENCH` after a deck; the run folder is taken
+from SIGNOFF_DIR (or the current folder).
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import conversion as judge
+from . import cubic, spectrum
+from .stage import conversions
+from .waveform import BenchDataError, load_table
+
+STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
+THD_CYCLES = 31
+THD_SAMPLES = 64
+
+
+def check_trim(folder):
+    """The deck must have run with its corner's codes from trim/codes.csv."""
+    from .trimbench import committed_codes
+
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchDataError("SIGNOFF_CORNER is not set")
+    used = {}
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) == 3 and words[0] in ("trim_vtc", "trim_dt") and words[1] == "=":
+                    used[words[0]] = round(float(words[2]))
+    except OSError as error:
+        raise BenchDataError(f"cannot read run.log ({error})") from error
+    if len(used) != 2:
+        raise BenchDataError("run.log does not give the trim codes used")
+    if (used["trim_vtc"], used["trim_dt"]) != committed_codes(corner):
+        raise BenchDataError(f"the deck ran with codes {used}, not those of {corner} in trim/codes.csv")
+
+
+def classify(vin):
+    size = abs(vin)
+    if size > 0.42:
+        return "overrange"
+    if abs(size - 0.375) < 1e-3:
+        return "fullscale"
+    if abs(vin * 10 - round(vin * 10)) < 1e-2:
+        return "centre"
+    for threshold in (0.05, 0.15, 0.25):
+        if min(abs(size - threshold - 0.02), abs(size - threshold + 0.02)) < 1e-3:
+            return "threshold"
+    raise BenchDataError(f"input {vin * 1e3:.1f} mV is none of the bench's levels")
+
+
+def report_conversion(folder):
+    time, columns = load_table(os.path.join(folder, "conversion.txt"), STAGE_COLUMNS + ["xdut.integ"])
+    check_trim(folder)
+    records = conversions(time, columns)[1:]
+    levels = [judge.Level(r["vin"], classify(r["vin"]), r["code"], r["vout"]) for r in records]
+
+    for level, record in zip(levels, records):
+        faults = "; ".join(judge.level_faults(level)) or "ok"
+        print(f"level {level.vin * 1e3:+7.1f} mV  {level.kind:9s}  D {level.code:+d}  "
+              f"residue {level.vout * 1e3:+7.1f} mV  window {record['width'] * 1e9:.3f} ns  {faults}")
+
+    normal = [(level, record) for level, record in zip(levels, records) if level.kind != "overrange"]
+    print(f"errors = {judge.count_errors(levels)}")
+    print(f"stage_gain = {judge.stage_gain(levels):.4f}")
+    spread = judge.dt_spread([level for level, _ in normal], [record["width"] for _, record in normal])
+    print(f"dt_spread_pct = {100 * spread:.2f}")
+    print(f"cutoff_margin_ns = {min(r['cutoff_margin'] for r in records) * 1e9:.3f}")
+
+
+def report_thd(folder, name="thd"):
+    time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS)
+    check_trim(folder)
+    records = conversions(time, columns)
+    if len(records) < THD_SAMPLES:
+        raise BenchDataError(f"{len(records)} conversions, {THD_SAMPLES} needed after the warm-up")
+    residues = [record["vout"] for record in records[-THD_SAMPLES:]]
+    print(f"thd_db = {spectrum.thd_db(residues, THD_CYCLES):.2f}")
+    print(f"residue_amplitude_mv = {500 * (max(residues) - min(residues)):.1f}")
+
+
+def report_steps(folder):
+    time, columns = load_table(os.path.join(folder, "steps.txt"), STAGE_COLUMNS + ["xdut.integ", "fia_in"])
+    check_trim(folder)
+    records = conversions(time, columns)[1:]
+    fia_in = [float(np.interp(r["start"] - 50e-12, time, columns["fia_in"])) for r in records]
+    vout = [r["vout"] for r in records]
+    vin = [r["vin"] for r in records]
+    coefficients = cubic.fit(fia_in, vout)
+    top = int(np.argmax(vin))
+    bottom = int(np.argmin(vin))
+    amplitude = 0.5 * abs(fia_in[top] - fia_in[bottom]) * 0.04 / (0.5 * (vin[top] - vin[bottom]))
+    print(f"thd_fit_db = {cubic.thd_db(coefficients, amplitude):.2f}")
+    print(f"fia_gain = {coefficients[1]:.3f}")
+
+
+REPORTS = {"conversion": report_conversion, "thd": report_thd, "thd_off": lambda folder: report_thd(folder, "thd_off"), "steps": report_steps,
+           "power": check_trim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in REPORTS:
+        print(f"usage: python3 -m gelres.post {{{','.join(REPORTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    try:
+        REPORTS[argv[1]](folder)
+    except BenchDataError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

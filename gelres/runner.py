@@ -1,0 +1,73 @@
+"""Whole-stage transients of held levels, for the trim procedure.
+
+Each batch is one ngspice run of the harness with a warm-up conversion and
+then one conversion a level. Decks include signoff's header and netlist.
+"""
+
+import os
+import shutil
+import subprocess
+
+from .stage import conversions
+from .waveform import BenchDataError, load_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.integ"]
+INCLUDES = ["spice/flash.spice", "spice/conversion_control.spice", "spice/gelresiduestage.spice",
+            "benches/harness.spice"]
+PERIOD_NS = 10
+
+
+def input_source(name, levels, sign):
+    """PWL of level k, applied 1 ns after conversion k-1 sampled."""
+    points = [(0.0, 0.6 + sign * levels[0] / 2)]
+    for index in range(1, len(levels)):
+        change = PERIOD_NS * index - 4
+        points.append((change, 0.6 + sign * levels[index - 1] / 2))
+        points.append((change + 0.05, 0.6 + sign * levels[index] / 2))
+    body = " ".join(f"{time:g}n {value:.5f}" for time, value in points)
+    return f"{name} src{'p' if sign > 0 else 'n'} 0 pwl({body})"
+
+
+def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
+    stop = PERIOD_NS * len(levels) + 7
+    lines = [f"* held levels, VTC_TRIM {vtc_code}, DT_TRIM {dt_code}, RITC {int(ritc)}",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, path)}" for path in INCLUDES]
+    lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
+              ".option method=gear reltol=1e-4",
+              input_source("vinp", levels, 1), input_source("vinn", levels, -1),
+              f".tran 10p {stop}n",
+              ".control", "set num_threads=1", "save " + " ".join(COLUMNS), "run",
+              "set wr_singlescale", "set wr_vecnames", "linearize " + " ".join(COLUMNS),
+              f"wrdata {table} " + " ".join(COLUMNS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """ngspice loads the kit's compiled models through this file beside the deck."""
+    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(source, os.path.join(folder, ".spiceinit"))
+
+
+def run_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist, minutes=40):
+    """Simulate a warm-up at 0 V and then the levels. Returns one record a level."""
+    spiceinit(folder)
+    table = f"{name}.txt"
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck([0.0] + list(levels), vtc_code, dt_code, ritc, header, netlist, table))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=environment, timeout=60 * minutes)
+        except subprocess.TimeoutExpired as error:
+            raise BenchDataError(f"{name}: ngspice ran past {minutes} minutes") from error
+    if done.returncode != 0:
+        raise BenchDataError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
+    time, columns = load_table(os.path.join(folder, table), COLUMNS)
+    records = conversions(time, columns)[1:]
+    if len(records) != len(levels):
+        raise BenchDataError(f"{name}: {len(records)} conversions for {len(levels)} levels")
+    return records

@@ -1,0 +1,49 @@
+"""Per-conversion values read from a whole-stage transient."""
+
+import numpy as np
+
+from .waveform import BenchDataError, crossings, sample
+
+HOLD_DELAY = 2e-9   # read the next stage's capacitors and D this long after CLK fall
+
+
+def decode(bits):
+    """Two's complement value of D[2:0] given as 0/1 (D0 first)."""
+    value = bits[0] + 2 * bits[1] + 4 * bits[2]
+    return value - 8 if bits[2] else value
+
+
+def conversions(time, columns, vdd=None):
+    """One record per CLK period: input at the rising edge, code and residue
+    after the falling edge, and the integration window inside the period."""
+    clock = columns["clk"]
+    high = vdd if vdd is not None else float(np.max(clock))
+    if high < 0.5:
+        raise BenchDataError("CLK never rises")
+    rises = crossings(time, clock, high / 2, rising=True)
+    falls = crossings(time, clock, high / 2, rising=False)
+
+    records = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0 or later[0] + HOLD_DELAY > time[-1]:
+            break
+        fall = later[0]
+        hold = fall + HOLD_DELAY
+        vin = float(sample(time, columns["srcp"] - columns["srcn"], rise - 0.1e-9)[0])
+        vout = float(sample(time, columns["nextp"] - columns["nextn"], hold)[0])
+        bits = [int(sample(time, columns[f"d{bit}"], hold)[0] > high / 2) for bit in range(3)]
+        record = {"rise": rise, "fall": fall, "vin": vin, "vout": vout, "code": decode(bits)}
+        if "xdut.integ" in columns:
+            window = (time > rise) & (time < fall)
+            start = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=True)
+            stop = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=False)
+            if start.size != 1 or stop.size != 1 or stop[0] < start[0]:
+                raise BenchDataError(f"no single integration window after CLK rise at {rise * 1e9:.2f} ns")
+            record["start"] = start[0]
+            record["width"] = stop[0] - start[0]
+            record["cutoff_margin"] = fall - stop[0]
+        records.append(record)
+    if not records:
+        raise BenchDataError("no whole conversion in the record")
+    return records

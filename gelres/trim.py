@@ -1,0 +1,150 @@
+"""Production trim of VTC_TRIM and DT_TRIM from residue codes.
+
+A tester holds DC levels at the stage input and reads each conversion's
+stage code and residue code from an ideal 10-bit backend over +/-400 mV.
+From at most 48 levels we place the +/-150 mV thresholds (VTC_TRIM), fit
+the compression with RITC off, measure the RITC term at DT_TRIM = 8, and
+take the DT_TRIM whose RITC term cancels the third harmonic of the
+80 mVpp test sine.
+"""
+
+import math
+
+import numpy as np
+
+from .waveform import BenchDataError
+
+BACKEND_BITS = 10
+BACKEND_SPAN = 0.8
+TEST_AMPLITUDE = 0.04
+MID_CODE = 8
+PROBE_STEP = 4
+DT_STEP = 1.08
+THRESHOLD_OFFSETS = (-0.020, -0.012, -0.004, 0.004, 0.012, 0.020)
+COMPRESSION_LEVELS = tuple(0.01 * k for k in range(-4, 5))
+LEVEL_BUDGET = 48
+
+
+def residue_code(vout):
+    """Output code of the ideal backend for a residue voltage."""
+    levels = 2**BACKEND_BITS
+    return int(np.clip(math.floor((vout + BACKEND_SPAN / 2) / BACKEND_SPAN * levels), 0, levels - 1))
+
+
+def residue_voltage(code):
+    return (code + 0.5) * BACKEND_SPAN / 2**BACKEND_BITS - BACKEND_SPAN / 2
+
+
+def threshold_levels():
+    return [sign * 0.15 + offset for sign in (-1, 1) for offset in THRESHOLD_OFFSETS]
+
+
+def locate_step(inputs, codes, upper):
+    """Midpoint between the last input below code `upper` and the first at or above it."""
+    order = np.argsort(inputs)
+    inputs = np.asarray(inputs, dtype=float)[order]
+    codes = np.asarray(codes)[order]
+    above = codes >= upper
+    if not above.any() or above.all() or np.any(np.diff(above.astype(int)) < 0):
+        raise BenchDataError(f"the step to code {upper} is not inside the ramp")
+    first = int(np.argmax(above))
+    return 0.5 * (inputs[first - 1] + inputs[first])
+
+
+def threshold_span(inputs, codes):
+    """Distance of the +/-150 mV thresholds, as a share of its ideal 300 mV."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    upper = inputs > 0
+    high = locate_step(inputs[upper], codes[upper], 2)
+    low = locate_step(inputs[~upper], codes[~upper], -1)
+    return (high - low) / 0.3
+
+
+def probe_code(span_mid):
+    """Second VTC_TRIM code, on the side that moves the span towards 1."""
+    return MID_CODE + PROBE_STEP if span_mid > 1 else MID_CODE - PROBE_STEP
+
+
+def vtc_code(span_mid, span_probe):
+    """VTC_TRIM that brings the span to 1, from spans at the mid and probe codes."""
+    slope = (math.log(span_probe) - math.log(span_mid)) / (probe_code(span_mid) - MID_CODE)
+    if slope == 0:
+        raise BenchDataError("VTC_TRIM does not move the thresholds")
+    return int(np.clip(round(MID_CODE - math.log(span_mid) / slope), 0, 15))
+
+
+def fit_compression(inputs, vouts):
+    """Gain g and relative cubic a3 of vout = g (x + a3 x^3) + even terms, RITC off."""
+    x = np.asarray(inputs, dtype=float)
+    basis = np.column_stack([np.ones_like(x), x, x**2, x**3])
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(vouts, dtype=float), rcond=None)
+    return coefficients[1], coefficients[3] / coefficients[1]
+
+
+def fit_ritc(inputs, vouts_on, vouts_off, gain):
+    """Relative RITC term b, from what RITC adds to the same levels: g b x|x|.
+
+    The difference leaves the compression out, which x|x| alone could not
+    be told apart from over so narrow a range.
+    """
+    x = np.asarray(inputs, dtype=float)
+    added = np.asarray(vouts_on, dtype=float) - np.asarray(vouts_off, dtype=float)
+    basis = np.column_stack([np.ones_like(x), x, x * np.abs(x)])
+    coefficients, *_ = np.linalg.lstsq(basis, added, rcond=None)
+    return coefficients[2] / gain
+
+
+def third_harmonic(b, a3, amplitude=TEST_AMPLITUDE):
+    """Third harmonic of x + b x|x| + a3 x^3 for x = amplitude cos(wt), relative to amplitude."""
+    return b * amplitude * 8 / (15 * math.pi) + a3 * amplitude**2 / 4
+
+
+def dt_code(a3, b_mid):
+    """DT_TRIM whose RITC term, b_mid x 1.08^(code - 8), best nulls the third harmonic."""
+    if b_mid == 0:
+        raise BenchDataError("RITC shows no effect at DT_TRIM = 8")
+    residual = [abs(third_harmonic(b_mid * DT_STEP ** (code - MID_CODE), a3)) for code in range(16)]
+    return int(np.argmin(residual))
+
+
+def optimum_ratio(a3, b_mid):
+    """RITC term that nulls the third harmonic exactly, as a multiple of the one at mid code."""
+    return -a3 * TEST_AMPLITUDE * 15 * math.pi / 32 / b_mid
+
+
+def procedure(measure):
+    """Run the procedure on measure(levels, vtc_code, dt_code, ritc) -> list of
+    (stage code, residue code). Returns the codes and what they rest on."""
+    ramp = threshold_levels()
+    count = 0
+
+    def read(levels, vtc, dt, ritc):
+        nonlocal count
+        count += len(levels)
+        if count > LEVEL_BUDGET:
+            raise BenchDataError(f"more than {LEVEL_BUDGET} levels")
+        results = measure(levels, vtc, dt, ritc)
+        if len(results) != len(levels):
+            raise BenchDataError("one result is needed for each level")
+        return [r[0] for r in results], [residue_voltage(r[1]) for r in results]
+
+    codes_mid, vouts_off = read(ramp + list(COMPRESSION_LEVELS), MID_CODE, MID_CODE, False)
+    span_mid = threshold_span(ramp, codes_mid[:len(ramp)])
+    codes_probe, _ = read(ramp, probe_code(span_mid), MID_CODE, False)
+    span_probe = threshold_span(ramp, codes_probe)
+    vtc = vtc_code(span_mid, span_probe)
+
+    stage_codes = codes_mid[len(ramp):]
+    if any(code != 0 for code in stage_codes):
+        raise BenchDataError("a compression level left code 0")
+    gain, a3 = fit_compression(COMPRESSION_LEVELS, vouts_off[len(ramp):])
+
+    codes_on, vouts_on = read(list(COMPRESSION_LEVELS), vtc, MID_CODE, True)
+    if any(code != 0 for code in codes_on):
+        raise BenchDataError("a RITC level left code 0")
+    b_mid = fit_ritc(COMPRESSION_LEVELS, vouts_on, vouts_off[len(ramp):], gain)
+
+    return {"vtc_code": vtc, "dt_code": dt_code(a3, b_mid), "gain": gain, "a3": a3, "b_mid": b_mid,
+            "span_mid": span_mid, "span_probe": span_probe, "levels": count,
+            "dt_target_ratio": optimum_ratio(a3, b_mid)}

@@ -1,0 +1,90 @@
+"""The trim bench: the production procedure on the transistors of one corner.
+
+Picks VTC_TRIM and DT_TRIM, checks them against trim/codes.csv, and measures
+dt at full residue against the dt that nulls the third harmonic. With
+TRIM_WRITE set it writes the corner's codes to that folder instead of
+checking them.
+"""
+
+import csv
+import os
+import sys
+
+import numpy as np
+
+from . import trim
+from .runner import run_batch
+from .waveform import BenchDataError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TABLE = os.path.join(ROOT, "trim", "codes.csv")
+FULL_RESIDUE = 0.05
+
+
+def committed_codes(corner, path=TABLE):
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            if row["corner"] == corner:
+                return int(row["vtc_trim"]), int(row["dt_trim"])
+    raise BenchDataError(f"{path} has no row for corner {corner}")
+
+
+def dt_at_full_residue(records, levels):
+    """dt at abs(Vres) = 50 mV from the windows at the outermost levels and at 0."""
+    width = {round(level, 4): record["width"] for level, record in zip(levels, records)}
+    edge = max(levels)
+    if round(-edge, 4) not in width or 0.0 not in width:
+        raise BenchDataError("dt needs the levels -x, 0 and +x")
+    added = 0.5 * (width[round(edge, 4)] + width[round(-edge, 4)]) - width[0.0]
+    return added * FULL_RESIDUE / edge
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    batches = []
+
+    def measure(levels, vtc, dt, ritc):
+        name = f"batch{len(batches)}"
+        records = run_batch(folder, name, levels, vtc, dt, ritc, header, netlist)
+        batches.append((levels, vtc, dt, ritc, records))
+        return [(r["code"], trim.residue_code(r["vout"])) for r in records]
+
+    result = trim.procedure(measure)
+    levels, _, _, _, records = batches[-1]
+    dt_mid = dt_at_full_residue(records, levels)
+    target = dt_mid * result["dt_target_ratio"]
+
+    chosen_levels = [-0.04, 0.0, 0.04]
+    chosen = run_batch(folder, "chosen", chosen_levels, result["vtc_code"], result["dt_code"], True, header, netlist)
+    dt_chosen = dt_at_full_residue(chosen, chosen_levels)
+
+    for key in ("span_mid", "span_probe", "gain", "a3", "b_mid", "dt_target_ratio"):
+        print(f"procedure {key}: {result[key]:.5g}")
+    print(f"vtc_trim = {result['vtc_code']}")
+    print(f"dt_trim = {result['dt_code']}")
+    print(f"levels = {result['levels']}")
+    print(f"dt_mid_ps = {dt_mid * 1e12:.2f}")
+    print(f"dt_target_ps = {target * 1e12:.2f}")
+    print(f"dt_full_ps = {dt_chosen * 1e12:.2f}")
+    if target <= 0:
+        raise BenchDataError("the compression asks for a negative dt")
+    print(f"dt_error_pct = {100 * abs(dt_chosen - target) / target:.2f}")
+
+    codes = (result["vtc_code"], result["dt_code"])
+    written = os.environ.get("TRIM_WRITE")
+    if written:
+        with open(os.path.join(written, f"{corner}.csv"), "w") as handle:
+            handle.write(f"{corner},{codes[0]},{codes[1]}\n")
+    else:
+        print(f"codes_changed = {int(codes != committed_codes(corner))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchDataError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

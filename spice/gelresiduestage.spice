@@ -1,0 +1,52 @@
+* gelresiduestage: first stage of a 10-bit 100 MS/s pipelined ADC
+*
+* Lines marked "wire estimate" are estimated wire loads of the nets between
+* blocks. A block that is drawn later drops those of its own nets.
+
+.subckt gelresiduestage VINP VINN VOUTP VOUTN VREFP VREFN VCM IBIAS CLK RST_N RITC_EN
++ VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3
++ D0 D1 D2 VDDA VDDD VSS
+
+* bias and reference current
+xbias VREFP VREFN IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA VSS bias
+
+* phases
+xphase CLK last topsw track vcma vcmb vtcen crst done rstout start resv VDDD VSS phase_gen
+
+* sampler and CDAC
+xbootp VINP gatep track VDDA VSS bootstrap
+xbootn VINN gaten track VDDA VSS bootstrap
+xcdacp VINP gatep topp topsw vcma vcmb hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5
++ VREFP VREFN VCM VDDA VSS cdac_half
+xcdacn VINN gaten topn topsw vcma vcmb lo0 lo1 lo2 lo3 lo4 lo5 hi0 hi1 hi2 hi3 hi4 hi5
++ VREFP VREFN VCM VDDA VSS cdac_half
+
+* VTCs: TIP leads for a positive input, so it comes from the top plate that rises
+xvtcp topn vtcen vbnv tip VDDD VSS vtc
+xvtcn topp vtcen vbnv tin VDDD VSS vtc
+
+* flash and residue generator
+xflash tip tin crst vbn vbp th0 th1 th2 th3 th4 th5 last rp rn VDDD VSS flash
+
+* conversion control (Icarus through d_cosim)
+xlogic th0 th1 th2 th3 th4 th5 done CLK RST_N hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5
++ D0 D1 D2 VDDD VSS conversion_control
+
+* cut-off clock and amplifier
+xcutoff rp rn start crst RITC_EN DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3 vbn vbp integ VDDD VSS cutoff_clock
+xfia topp topn VOUTP VOUTN integ rstout resv VCM VDDA VSS fia
+
+* wire estimates
+cw_topp topp VSS 20f
+cw_topn topn VSS 20f
+cw_tip tip VSS 5f
+cw_tin tin VSS 5f
+cw_rp rp VSS 5f
+cw_rn rn VSS 5f
+cw_integ integ VSS 10f
+cw_voutp VOUTP VSS 15f
+cw_voutn VOUTN VSS 15f
+cw_gatep gatep VSS 10f
+cw_gaten gaten VSS 10f
+
+.ends gelresiduestage

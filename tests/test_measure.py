@@ -1,0 +1,216 @@
+import math
+
+import numpy as np
+import pytest
+
+from gelres import conversion, cubic, spectrum, stage, thresholds
+from gelres.waveform import BenchDataError, crossings, load_table
+
+
+def coherent(amplitudes, count=64, cycles=31):
+    n = np.arange(count)
+    return sum(a * np.cos(2 * np.pi * order * cycles * n / count + 0.3 * order)
+               for order, a in enumerate(amplitudes, start=1))
+
+
+# THD of a coherent record
+
+def test_thd_known_harmonics():
+    samples = coherent([0.16, 0.16e-3, 0.08e-3])
+    expected = 20 * math.log10(math.hypot(1e-3, 0.5e-3))
+    assert spectrum.thd_db(samples, 31) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_scales_with_harmonic():
+    small = spectrum.thd_db(coherent([1, 0, 1e-3]), 31)
+    large = spectrum.thd_db(coherent([1, 0, 2e-3]), 31)
+    assert large - small == pytest.approx(6.02, abs=0.01)
+
+
+def test_thd_ignores_offset():
+    samples = coherent([1, 0, 1e-3])
+    assert spectrum.thd_db(samples + 0.3, 31) == pytest.approx(spectrum.thd_db(samples, 31), abs=1e-6)
+
+
+def test_thd_rejects_bad_records():
+    with pytest.raises(BenchDataError):
+        spectrum.thd_db(coherent([1, 0, 1e-3]), 32)
+    with pytest.raises(BenchDataError):
+        spectrum.thd_db([1.0, 2.0, 3.0], 1)
+    samples = coherent([1, 0, 1e-3])
+    samples[5] = np.nan
+    with pytest.raises(BenchDataError):
+        spectrum.thd_db(samples, 31)
+
+
+# cubic fit
+
+def test_cubic_recovers_signs():
+    x = np.linspace(-0.04, 0.04, 9)
+    y = 0.001 - 4.7 * x + 2.0 * x**2 + 30.0 * x**3
+    c0, c1, c2, c3 = cubic.fit(x, y)
+    assert (c0, c1, c2, c3) == pytest.approx((0.001, -4.7, 2.0, 30.0), rel=1e-6)
+
+
+def test_cubic_thd_matches_spectrum():
+    coefficients = (0.0, 4.0, 3.0, -40.0)
+    amplitude = 0.04
+    n = np.arange(64)
+    x = amplitude * np.cos(2 * np.pi * 31 * n / 64)
+    y = np.polynomial.polynomial.polyval(x, coefficients)
+    assert cubic.thd_db(coefficients, amplitude) == pytest.approx(spectrum.thd_db(y, 31), abs=0.01)
+
+
+def test_cubic_needs_four_points():
+    with pytest.raises(BenchDataError):
+        cubic.fit([0, 1, 1, 2], [0, 1, 1, 2])
+
+
+# thresholds
+
+def test_locate_known_crossing():
+    inputs = np.array([0.13, 0.15, 0.17])
+    margins = 0.8e-9 * (inputs - 0.152)
+    assert thresholds.locate(inputs, margins, [0, 0, 1]) == pytest.approx(0.152, abs=1e-9)
+
+
+def test_locate_rejects_swapped_decisions():
+    inputs = np.array([0.13, 0.15, 0.17])
+    margins = 0.8e-9 * (inputs - 0.152)
+    with pytest.raises(BenchDataError):
+        thresholds.locate(inputs, margins, [1, 1, 0])
+
+
+def test_locate_rejects_swapped_edges():
+    inputs = np.array([0.13, 0.15, 0.17])
+    with pytest.raises(BenchDataError):
+        thresholds.locate(inputs, -0.8e-9 * (inputs - 0.152), [0, 0, 1])
+
+
+def test_locate_needs_both_sides():
+    inputs = np.array([0.13, 0.15, 0.17])
+    with pytest.raises(BenchDataError):
+        thresholds.locate(inputs, 0.8e-9 * (inputs - 0.2), [0, 0, 0])
+
+
+def test_worst_error_either_order():
+    ideal = np.array(thresholds.THRESHOLDS)
+    first = ideal + np.array([0.003, 0, 0, 0, 0, -0.011])
+    second = ideal + np.array([-0.011, 0, 0, 0, 0, 0.003])
+    assert thresholds.worst_error(first) == pytest.approx(0.011)
+    assert thresholds.worst_error(second) == pytest.approx(0.011)
+
+
+# conversion judgement
+
+def level(vin, kind, code, gain=4.0):
+    return conversion.Level(vin, kind, code, gain * (vin - 0.1 * code))
+
+
+def test_right_conversions_pass():
+    levels = [level(0.375, "fullscale", 3), level(-0.2, "centre", -2), level(0.07, "threshold", 0),
+              level(0.45, "overrange", 3)]
+    assert conversion.count_errors(levels) == 0
+
+
+def test_wrong_code_and_residue_fail():
+    assert conversion.level_faults(level(0.2, "centre", 1))
+    assert conversion.level_faults(level(0.07, "threshold", 2))
+    assert not conversion.level_faults(level(0.07, "threshold", 1))
+    assert conversion.level_faults(level(0.45, "overrange", 2))
+    assert conversion.level_faults(conversion.Level(0.1, "centre", 1, 0.08))
+
+
+def test_stage_gain():
+    levels = [level(v, "centre", c, gain=3.7) for v, c in ((-0.1, -1), (0.0, 0), (0.1, 1))]
+    levels += [level(0.03, "threshold", 0, gain=3.7), level(-0.07, "threshold", -1, gain=3.7)]
+    assert conversion.stage_gain(levels) == pytest.approx(3.7)
+
+
+def test_dt_spread_either_order():
+    levels = [level(0.0, "centre", 0), level(0.1, "centre", 1), level(-0.1, "centre", -1),
+              level(0.03, "threshold", 0), level(0.13, "threshold", 1), level(-0.07, "threshold", -1)]
+    tnom = 1e-9
+    widths = [tnom, tnom, tnom, tnom + 20e-12, tnom + 23e-12, tnom + 19e-12]
+    assert conversion.dt_spread(levels, widths) == pytest.approx(0.15)
+    widths = [tnom, tnom, tnom, tnom + 20e-12, tnom + 19e-12, tnom + 23e-12]
+    assert conversion.dt_spread(levels, widths) == pytest.approx(0.15)
+
+
+# tables and edges
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows))
+
+
+def test_load_and_crossings(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    ramp = np.linspace(0, 1.2, 11)
+    write_table(tmp_path / "a.txt", ["time", "v(a)"], zip(time, ramp))
+    loaded_time, columns = load_table(tmp_path / "a.txt", ["v(a)"])
+    assert crossings(loaded_time, columns["v(a)"], 0.6, rising=True) == pytest.approx([0.5e-9])
+    assert crossings(loaded_time, columns["v(a)"], 0.6, rising=False).size == 0
+    assert crossings(loaded_time, -columns["v(a)"], -0.6, rising=False) == pytest.approx([0.5e-9])
+
+
+def test_missing_and_garbled_tables(tmp_path):
+    with pytest.raises(BenchDataError):
+        load_table(tmp_path / "none.txt", ["a"])
+    (tmp_path / "g.txt").write_text("time a\n0 1\n1e-9 x\n")
+    with pytest.raises(BenchDataError):
+        load_table(tmp_path / "g.txt", ["a"])
+    (tmp_path / "h.txt").write_text("time b\n0 1\n1e-9 2\n")
+    with pytest.raises(BenchDataError):
+        load_table(tmp_path / "h.txt", ["a"])
+    (tmp_path / "c.txt").write_text("time a\n0 1\n")
+    with pytest.raises(BenchDataError):
+        load_table(tmp_path / "c.txt", ["a"])
+
+
+def synthetic_stage(codes, residues, inputs):
+    """CLK rising at 5 ns + k x 10 ns, each conversion's results after its CLK fall."""
+    time = np.arange(0, 10e-9 * len(codes) + 8e-9, 5e-12)
+    phase = (time - 5e-9) % 10e-9
+    clk = np.where((time >= 5e-9) & (phase < 5e-9), 1.2, 0.0)
+    index = np.clip(((time - 10e-9) // 10e-9).astype(int), 0, len(codes) - 1)
+    started = time >= 10e-9
+    bits = [np.where(started, (np.array(codes)[index] >> bit) & 1, 0) * 1.2 for bit in range(3)]
+    vout = np.where(started, np.array(residues)[index], 0.0)
+    entry = np.clip(((time + 4e-9) // 10e-9).astype(int), 0, len(inputs) - 1)
+    vin = np.array(inputs)[entry]
+    columns = {"clk": clk, "d0": bits[0], "d1": bits[1], "d2": bits[2],
+               "nextp": 0.6 + vout / 2, "nextn": 0.6 - vout / 2, "srcp": 0.6 + vin / 2, "srcn": 0.6 - vin / 2}
+    return time, columns
+
+
+def test_stage_records():
+    codes = [3, -2 & 7, 0]
+    time, columns = synthetic_stage(codes, [0.1, -0.2, 0.05], [0.3, -0.2, 0.01])
+    records = stage.conversions(time, columns)
+    assert [r["code"] for r in records] == [3, -2, 0]
+    assert [r["vout"] for r in records] == pytest.approx([0.1, -0.2, 0.05])
+    assert [r["vin"] for r in records] == pytest.approx([0.3, -0.2, 0.01])
+
+
+def test_decode_twos_complement():
+    assert stage.decode([1, 0, 1]) == -3
+    assert stage.decode([1, 1, 0]) == 3
+    assert stage.decode([0, 0, 0]) == 0
+
+
+def test_post_fails_on_missing_table(tmp_path, monkeypatch, capsys):
+    from gelres import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "thd"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_post_checks_trim_codes(tmp_path, monkeypatch):
+    from gelres import post
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    (tmp_path / "run.log").write_text("trim_vtc = 99.0\ntrim_dt = 8.0\n")
+    with pytest.raises(BenchDataError):
+        post.check_trim(str(tmp_path))
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(BenchDataError):
+        post.check_trim(str(tmp_path))

@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from gelres import trim
+from gelres.waveform import BenchDataError
+
+
+class Stage:
+    """A stage with known thresholds, compression and RITC term."""
+
+    def __init__(self, span=1.1, a3=-10.0, b_mid=0.6, gain=4.0):
+        self.span, self.a3, self.b_mid, self.gain = span, a3, b_mid, gain
+
+    def thresholds(self, vtc):
+        scale = self.span * 1.0404 ** -(vtc - 8)
+        return [t * scale for t in (-0.25, -0.15, -0.05, 0.05, 0.15, 0.25)]
+
+    def transfer(self, x, dt, ritc):
+        b = self.b_mid * 1.08 ** (dt - 8) if ritc else 0.0
+        return self.gain * (x + b * x * abs(x) + self.a3 * x**3)
+
+    def measure(self, levels, vtc, dt, ritc):
+        results = []
+        for vin in levels:
+            code = sum(vin > t for t in self.thresholds(vtc)) - 3
+            vout = self.transfer(vin - 0.1 * code, dt, ritc)
+            results.append((code, trim.residue_code(vout)))
+        return results
+
+
+def best_code_by_spectrum(stage):
+    n = np.arange(64)
+    x = trim.TEST_AMPLITUDE * np.cos(2 * np.pi * 31 * n / 64)
+    third = []
+    for code in range(16):
+        y = np.array([stage.transfer(v, code, True) for v in x])
+        third.append(abs(np.fft.rfft(y)[(3 * 31) % 64]))
+    return int(np.argmin(third))
+
+
+def test_backend_code_round_trip():
+    assert trim.residue_code(0.0) == 512
+    assert trim.residue_code(-0.5) == 0
+    assert trim.residue_code(0.5) == 1023
+    assert trim.residue_voltage(trim.residue_code(0.1234)) == pytest.approx(0.1234, abs=0.8 / 1024)
+
+
+def test_vtc_code_centres_thresholds():
+    stage = Stage(span=1.1)
+    result = trim.procedure(stage.measure)
+    expected = 8 + math.log(1.1) / math.log(1.0404)
+    assert abs(result["vtc_code"] - expected) <= 1
+    narrow = trim.procedure(Stage(span=0.92).measure)
+    assert narrow["vtc_code"] < 8 < result["vtc_code"]
+
+
+def test_dt_code_nulls_third_harmonic():
+    stage = Stage(a3=-10.0, b_mid=0.6)
+    result = trim.procedure(stage.measure)
+    assert result["a3"] == pytest.approx(-10.0, rel=0.25)
+    assert abs(result["dt_code"] - best_code_by_spectrum(stage)) <= 1
+
+
+def test_dt_code_follows_compression():
+    weak = trim.procedure(Stage(a3=-7.0, b_mid=0.6).measure)
+    strong = trim.procedure(Stage(a3=-14.0, b_mid=0.6).measure)
+    assert weak["dt_code"] < strong["dt_code"]
+
+
+def test_level_budget():
+    assert trim.procedure(Stage().measure)["levels"] <= trim.LEVEL_BUDGET
+
+
+def test_lost_threshold_fails():
+    with pytest.raises(BenchDataError):
+        trim.procedure(Stage(span=1.6).measure)
+
+
+def test_dead_ritc_fails():
+    with pytest.raises(BenchDataError):
+        trim.dt_code(-10.0, 0.0)
