@@ -3,6 +3,7 @@
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/conversion_control.spice
 .include $ROOT/spice/gelresiduestage.spice
+.include $ROOT/benches/supplies.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/sine.spice
 .include $ROOT/trim/codes.spice

@@ -10,9 +10,9 @@ import sys
 import numpy as np
 
 from . import conversion as judge
-from . import cubic, spectrum
+from . import cubic, spectrum, thresholds
 from .stage import conversions
-from .waveform import BenchDataError, load_table
+from .waveform import BenchDataError, crossings, load_table, sample
 
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
 THD_CYCLES = 31
@@ -100,8 +100,33 @@ def report_steps(folder):
     print(f"fia_gain = {coefficients[1]:.3f}")
 
 
+def report_threshold(folder):
+    taps = ["xflash.p0", "xflash.p1", "xflash.p2", "xflash.p3", "xflash.n0", "xflash.n1", "xflash.n2"]
+    outputs = [f"th{k}" for k in range(6)]
+    time, columns = load_table(os.path.join(folder, "threshold.txt"), ["clk", "srcp", "srcn"] + taps + outputs)
+    high = float(np.max(columns["clk"]))
+    rises = crossings(time, columns["clk"], high / 2, rising=True)[1:]
+    vin = sample(time, columns["srcp"] - columns["srcn"], rises - 0.1e-9)
+
+    def first_edge(name, start):
+        edges = crossings(time, columns[name], high / 2, rising=True)
+        edges = edges[(edges > start) & (edges < start + 5e-9)]
+        if edges.size == 0:
+            raise BenchDataError(f"{name} has no edge after CLK rise at {start * 1e9:.2f} ns")
+        return edges[0]
+
+    located = []
+    for index, (ideal, (p_tap, n_tap)) in enumerate(zip(thresholds.THRESHOLDS, thresholds.PAIRS)):
+        near = [k for k, value in enumerate(vin) if abs(value - ideal) < 0.025]
+        margins = [first_edge(f"xflash.n{n_tap}", rises[k]) - first_edge(f"xflash.p{p_tap}", rises[k]) for k in near]
+        decisions = [int(sample(time, columns[f"th{index}"], rises[k] + 4.5e-9)[0] > high / 2) for k in near]
+        located.append(thresholds.locate(vin[near], margins, decisions))
+        print(f"threshold {ideal * 1e3:+.0f} mV found at {located[-1] * 1e3:+.2f} mV from {len(near)} levels")
+    print(f"error_mv = {thresholds.worst_error(located) * 1e3:.2f}")
+
+
 REPORTS = {"conversion": report_conversion, "thd": report_thd, "thd_off": lambda folder: report_thd(folder, "thd_off"), "steps": report_steps,
-           "power": check_trim}
+           "power": check_trim, "threshold": report_threshold}
 
 
 def main(argv):

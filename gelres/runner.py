@@ -14,7 +14,7 @@ from .waveform import BenchDataError, load_table
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.integ"]
 INCLUDES = ["spice/flash.spice", "spice/conversion_control.spice", "spice/gelresiduestage.spice",
-            "benches/harness.spice"]
+            "benches/supplies.spice", "benches/harness.spice"]
 PERIOD_NS = 10
 
 
