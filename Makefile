@@ -26,7 +26,7 @@ clean:
 
 # Conversion control in Icarus
 
-.PHONY: rtl logic
+.PHONY: rtl logic flow
 
 rtl: build/rtl/conversion_control.vvp
 
@@ -42,3 +42,7 @@ logic: build/rtl/conversion_control_tb.vvp
 	vvp -n $< | tee build/rtl/conversion_control_tb.log
 	grep -qx 'failures = 0' build/rtl/conversion_control_tb.log
 	grep -qx 'unknown_outputs = 0' build/rtl/conversion_control_tb.log
+
+# Routed on the stock flow, runs in build/flow
+flow:
+	flow/run_flow.sh
