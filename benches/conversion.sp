@@ -21,7 +21,8 @@ vinp srcp 0 pwl(
 + 136n 0.4850 136.05n 0.6850 146n 0.6850 146.05n 0.5150 156n 0.5150 156.05n 0.6650
 + 166n 0.6650 166.05n 0.5350 176n 0.5350 176.05n 0.6350 186n 0.6350 186.05n 0.5650
 + 196n 0.5650 196.05n 0.6150 206n 0.6150 206.05n 0.5850 216n 0.5850 216.05n 0.8250
-+ 226n 0.8250 226.05n 0.5500 236n 0.5500 236.05n 0.3750 246n 0.3750 246.05n 0.6500+ )
++ 226n 0.8250 226.05n 0.5500 236n 0.5500 236.05n 0.3750 246n 0.3750 246.05n 0.6500
++ )
 vinn srcn 0 pwl(
 + 0n 0.6000 6n 0.6000 6.05n 0.4125 16n 0.4125 16.05n 0.7875 26n 0.7875 26.05n 0.4500
 + 36n 0.4500 36.05n 0.7500 46n 0.7500 46.05n 0.5000 56n 0.5000 56.05n 0.7000 66n 0.7000
@@ -30,7 +31,8 @@ vinn srcn 0 pwl(
 + 136n 0.7150 136.05n 0.5150 146n 0.5150 146.05n 0.6850 156n 0.6850 156.05n 0.5350
 + 166n 0.5350 166.05n 0.6650 176n 0.6650 176.05n 0.5650 186n 0.5650 186.05n 0.6350
 + 196n 0.6350 196.05n 0.5850 206n 0.5850 206.05n 0.6150 216n 0.6150 216.05n 0.3750
-+ 226n 0.3750 226.05n 0.6500 236n 0.6500 236.05n 0.8250 246n 0.8250 246.05n 0.5500+ )
++ 226n 0.3750 226.05n 0.6500 236n 0.6500 236.05n 0.8250 246n 0.8250 246.05n 0.5500
++ )
 
 .tran 10p 263n
 
