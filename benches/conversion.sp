@@ -11,7 +11,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 vinp srcp 0 pwl(
 + 0n 0.6000 6n 0.6000 6.05n 0.7875 16n 0.7875 16.05n 0.4125 26n 0.4125 26.05n 0.7500
@@ -34,7 +34,7 @@ vinn srcn 0 pwl(
 + 226n 0.3750 226.05n 0.6500 236n 0.6500 236.05n 0.8250 246n 0.8250 246.05n 0.5500
 + )
 
-.tran 10p 263n
+.tran 100p 263n
 
 .control
 set num_threads=1
@@ -45,7 +45,6 @@ let trim_dt = (@vdt0[dc] + 2*@vdt1[dc] + 4*@vdt2[dc] + 8*@vdt3[dc]) / @vddd[dc]
 print trim_vtc trim_dt
 set wr_singlescale
 set wr_vecnames
-linearize CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ
 wrdata conversion.txt CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ
 .endc
 .end

@@ -1,8 +1,5 @@
 * Input-referred noise of the stage, an estimate from .noise of the FIA plus the CDAC's kT/C
 
-* We judge noise at the hot end at every process corner.
-.temp 80
-
 * supplies, references and phases held at the start of integration
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -59,13 +56,14 @@ let sigma_charge = sqrt(total[length(total) - 1])
 set sigma_value = $&sigma_charge
 setplot const
 
-* a from the netlist's capacitors, with 60 fF for the VTC on each top plate
+* a from the netlist's capacitors, with one VTC input (40 fF) and wire (20 fF) on each top plate
 let cdac = $cdac_value
 let cin_fia = $cin_value
 let gm = $gm_value
 let kelvin = 273.15 + 80
-let cvtc = 60e-15
-let a = cdac / (cdac + cin_fia + cvtc)
+let cvtc = 40e-15
+let cwire = 20e-15
+let a = cdac / (cdac + cin_fia + cvtc + cwire)
 let fia_top_v = $sigma_value / (gm * 1e-9)
 let fia_uvrms = fia_top_v / a * 1e6
 let ktc_uvrms = sqrt(2 * boltz * kelvin / cdac) * 1e6

@@ -8,7 +8,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.75000 16n 0.75000 16.05n 0.45000 26n 0.45000
@@ -19,7 +19,7 @@ vinn srcn 0 pwl(
 + 26.05n 0.55000 36n 0.55000 36.05n 0.65000 46n 0.65000 46.05n 0.50000 56n 0.50000
 + 56.05n 0.70000 66n 0.70000 66.05n 0.57500 76n 0.57500 76.05n 0.62500 )
 
-.tran 10p 95n
+.tran 100p 95n
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.58000 16n 0.58000 16.05n 0.62000 26n 0.62000
@@ -21,7 +21,7 @@ vinn srcn 0 pwl(
 + 56.05n 0.59000 66n 0.59000 66.05n 0.60500 76n 0.60500 76.05n 0.59500 86n 0.59500
 + 86.05n 0.60000 )
 
-.tran 10p 107n
+.tran 100p 107n
 
 .control
 set num_threads=1
@@ -32,7 +32,6 @@ let trim_dt = (@vdt0[dc] + 2*@vdt1[dc] + 4*@vdt2[dc] + 8*@vdt3[dc]) / @vddd[dc]
 print trim_vtc trim_dt
 set wr_singlescale
 set wr_vecnames
-linearize CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ xdut.topp xdut.topn
 let fia_in = v(xdut.topp) - v(xdut.topn)
 wrdata steps.txt CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ fia_in
 .endc

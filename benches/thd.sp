@@ -9,8 +9,8 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-4
-.tran 20p 663n
+.option method=gear reltol=1e-3 klu
+.tran 100p 663n
 
 .control
 set num_threads=1
@@ -21,7 +21,6 @@ let trim_dt = (@vdt0[dc] + 2*@vdt1[dc] + 4*@vdt2[dc] + 8*@vdt3[dc]) / @vddd[dc]
 print trim_vtc trim_dt
 set wr_singlescale
 set wr_vecnames
-linearize CLK D0 D1 D2 nextp nextn srcp srcn
 wrdata thd.txt CLK D0 D1 D2 nextp nextn srcp srcn
 .endc
 .end

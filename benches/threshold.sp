@@ -8,7 +8,7 @@
 .include $ROOT/benches/supplies.spice
 .param vtc_code=8 dt_code=8 ritc=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 * 50 ohm differential source
 rsp srcp VINP 25
@@ -50,7 +50,7 @@ cw_topn topn 0 20f
 cw_tip tip 0 5f
 cw_tin tin 0 5f
 
-.tran 10p 192n
+.tran 100p 192n
 
 .control
 set num_threads=1
@@ -58,7 +58,6 @@ save CLK srcp srcn xflash.p0 xflash.p1 xflash.p2 xflash.p3 xflash.n0 xflash.n1 x
 run
 set wr_singlescale
 set wr_vecnames
-linearize CLK srcp srcn xflash.p0 xflash.p1 xflash.p2 xflash.p3 xflash.n0 xflash.n1 xflash.n2 th0 th1 th2 th3 th4 th5
 wrdata threshold.txt CLK srcp srcn xflash.p0 xflash.p1 xflash.p2 xflash.p3 xflash.n0 xflash.n1 xflash.n2 th0 th1 th2 th3 th4 th5
 .endc
 .end

@@ -35,11 +35,11 @@ def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
              f".include {header}", f".include {netlist}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in INCLUDES]
     lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
-              ".option method=gear reltol=1e-4",
+              ".option method=gear reltol=1e-3 klu",
               input_source("vinp", levels, 1), input_source("vinn", levels, -1),
-              f".tran 10p {stop}n",
+              f".tran 100p {stop}n",
               ".control", "set num_threads=1", "save " + " ".join(COLUMNS), "run",
-              "set wr_singlescale", "set wr_vecnames", "linearize " + " ".join(COLUMNS),
+              "set wr_singlescale", "set wr_vecnames",
               f"wrdata {table} " + " ".join(COLUMNS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

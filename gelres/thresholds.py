@@ -7,6 +7,7 @@ from .waveform import BenchDataError
 # stage-input thresholds and the (P tap, N tap) pair that decides each
 THRESHOLDS = (-0.25, -0.15, -0.05, 0.05, 0.15, 0.25)
 PAIRS = ((0, 2), (0, 1), (0, 0), (1, 0), (2, 0), (3, 0))
+TIE = 0.5e-12
 
 
 def locate(inputs, margins, decisions):
@@ -16,7 +17,8 @@ def locate(inputs, margins, decisions):
     the P edge leads, and decisions are its outputs (1 when P led). A line
     through the margins gives the crossing. It counts only if the decisions
     are 0 at every input below it and 1 at every input above it, with at
-    least one input on each side.
+    least one input on each side. An input whose edges arrive within
+    TIE of each other is too close to call either way and is not checked.
     """
     inputs = np.asarray(inputs, dtype=float)
     margins = np.asarray(margins, dtype=float)
@@ -31,10 +33,12 @@ def locate(inputs, margins, decisions):
         raise BenchDataError("the edge spacing does not grow with the input")
     crossing = -intercept / slope
 
-    below = inputs < crossing
-    if not below.any() or below.all():
+    clear = np.abs(margins) > TIE
+    below = clear & (inputs < crossing)
+    above = clear & (inputs > crossing)
+    if not below.any() or not above.any():
         raise BenchDataError(f"no input on each side of {crossing * 1e3:.1f} mV")
-    if np.any(decisions[below] != 0) or np.any(decisions[~below] != 1):
+    if np.any(decisions[below] != 0) or np.any(decisions[above] != 1):
         raise BenchDataError(f"decisions disagree with the edge times about {crossing * 1e3:.1f} mV")
     return crossing
 

@@ -214,3 +214,45 @@ def test_post_checks_trim_codes(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("nothing here\n")
     with pytest.raises(BenchDataError):
         post.check_trim(str(tmp_path))
+
+
+def threshold_table(path, shift):
+    """A front end whose thresholds all sit `shift` volts above ideal."""
+    from gelres import thresholds as th
+    kvtc, tu = 0.8e-9, 80e-12
+    levels = [0.0] + [t + d for t in (0.05, -0.05, 0.15, -0.15, 0.25, -0.25) for d in (-0.02, 0, 0.02)]
+    time = np.arange(0, 10e-9 * len(levels) + 2e-9, 2e-12)
+    columns = {name: np.zeros_like(time) for name in
+               ["clk", "srcp", "srcn"] + [f"xflash.p{k}" for k in range(4)] + [f"xflash.n{k}" for k in range(3)]
+               + [f"th{k}" for k in range(6)]}
+    for index, vin in enumerate(levels):
+        rise = 5e-9 + 10e-9 * index
+        period = (time >= rise) & (time < rise + 5e-9)
+        columns["clk"][period] = 1.2
+        held = (time >= rise - 4e-9) & (time < rise + 6e-9)
+        columns["srcp"][held] = 0.6 + vin / 2
+        columns["srcn"][held] = 0.6 - vin / 2
+        tip = rise + 1e-9
+        tin = tip + kvtc * (vin - shift)
+        def ramp(edge):
+            return 1.2 * np.clip((time - edge) / 20e-12, 0, 1)
+
+        for k in range(4):
+            columns[f"xflash.p{k}"][period] = ramp(tip + k * tu)[period]
+        for k in range(3):
+            columns[f"xflash.n{k}"][period] = ramp(tin + (k + 0.5) * tu)[period]
+        for k, (ideal, (p, n)) in enumerate(zip(th.THRESHOLDS, th.PAIRS)):
+            if tip + p * tu < tin + (n + 0.5) * tu:
+                columns[f"th{k}"][period & (time >= rise + 3e-9)] = 1.2
+    names = list(columns)
+    write_table(path, ["time"] + names, zip(time, *[columns[n] for n in names]))
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.003, 0.006, -0.011])
+def test_threshold_report(tmp_path, monkeypatch, capsys, shift):
+    from gelres import post
+    threshold_table(tmp_path / "threshold.txt", shift)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "threshold"]) == 0
+    line = [l for l in capsys.readouterr().out.splitlines() if l.startswith("error_mv")][0]
+    assert float(line.split("=")[1]) == pytest.approx(abs(shift) * 1e3, abs=0.3)
