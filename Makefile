@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean
+.PHONY: all netlist clean test stage trim
 
 all: netlist rtl
 
@@ -24,15 +24,37 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+test: rtl
+	python3 -m pytest -q tests
+	$(MAKE) logic
+
+# whole stage at typical: the conversion bench lists each level's code and
+# residue, the THD bench gives the figure (about 40 minutes on one core)
+stage: netlist rtl
+	signoff sim signoff/gelresiduestage.toml conversion --corner typ
+	signoff sim signoff/gelresiduestage.toml thd --corner typ
+
+# production procedure at each corner, then the committed tables
+trim: netlist rtl
+	rm -rf build/trim && mkdir -p build/trim
+	for corner in typ slow fast; do \
+	  TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim --corner $$corner; \
+	  test -s build/trim/$$corner.csv || exit 1; \
+	done
+	python3 -m gelres.trimtable build/trim
+
 # Conversion control in Icarus
 
 .PHONY: rtl logic flow
 
-rtl: build/rtl/conversion_control.vvp
+rtl: build/rtl/conversion_control.so
 
-build/rtl/conversion_control.vvp: rtl/conversion_control.sv rtl/conversion_control_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -s conversion_control_cosim -o $@ $^
+# Verilator model for d_cosim in the whole-stage benches. vlnggen names its library after the
+# first .v file it is given, so with .sv sources it writes ".so", which we rename.
+build/rtl/conversion_control.so: rtl/conversion_control_cosim.sv rtl/conversion_control.sv
+	rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1
+	mv build/rtl/verilator/.so $@
 
 build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/logic/conversion_control_tb.sv
 	@mkdir -p $(@D)

@@ -32,12 +32,17 @@ vsn outn vcm 0
 hsp ip 0 vsp 1
 hsn in 0 vsn 1
 
+* the run's temperature, for kT/C
+btemp celsius 0 v=temper
+
 * FIA input capacitance and transconductance
 .control
 set num_threads=1
 op
 let cdac = 8 * @c.xcp.xcu0.c1[capacitance]
 set cdac_value = $&cdac
+let celsius = v(celsius)
+set celsius_value = $&celsius
 ac lin 1 300meg 300meg
 let cin_fia = abs(imag(i(vfp)) / v(topp)) / (2 * pi * 300e6)
 set cin_value = $&cin_fia
@@ -60,7 +65,7 @@ setplot const
 let cdac = $cdac_value
 let cin_fia = $cin_value
 let gm = $gm_value
-let kelvin = 273.15 + 80
+let kelvin = 273.15 + $celsius_value
 let cvtc = 40e-15
 let cwire = 20e-15
 let a = cdac / (cdac + cin_fia + cvtc + cwire)

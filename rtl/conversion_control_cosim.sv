@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 // Ranges ascend so that element k of each vector is the k-th node of the d_cosim instance,
-// because the Icarus shim hands over the first node as the most significant bit.
+// because the shims hand over the first node as the most significant bit.
+/* verilator lint_off ASCRANGE */
 module conversion_control_cosim (
     input  logic [0:8]  inputs,
     output logic [0:14] outputs
