@@ -26,10 +26,10 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=RESV}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VSS}
 T {inverter NMOS} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CRES model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CRES model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=RT}
 C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=RB}
-T {2 pF floating reservoir} 1000 60 0 0 0.2 0.2 {}
+T {3 pF floating reservoir, 6% droop at typ} 1000 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MRT l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 1 {name=l11 lab=RT}
 C {lab_pin.sym} 1540 0 0 0 {name=l12 lab=RESVB}
@@ -42,90 +42,90 @@ C {lab_pin.sym} 2060 0 0 0 {name=l16 lab=RESV}
 C {lab_pin.sym} 2100 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 2100 0 0 1 {name=l18 lab=VSS}
 T {recharge to VSS} 2040 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MNP l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MNP l=0.15u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l19 lab=NCP}
 C {lab_pin.sym} 2580 0 0 0 {name=l20 lab=INP}
 C {lab_pin.sym} 2620 30 0 1 {name=l21 lab=RB}
 C {lab_pin.sym} 2620 0 0 1 {name=l22 lab=VSS}
-T {L 0.5u: Vtn + Vtp below the reservoir at ss 0 C} 2560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 0 0 0 {name=MNCP l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.15u for gm per input C, loses headroom at ss 0 C} 2560 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 0 0 0 {name=MNCP l=0.13u w=52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 -30 0 1 {name=l23 lab=DNP}
 C {lab_pin.sym} 3100 0 0 0 {name=l24 lab=VCN}
 C {lab_pin.sym} 3140 30 0 1 {name=l25 lab=NCP}
 C {lab_pin.sym} 3140 0 0 1 {name=l26 lab=VSS}
 T {cascode 4x input width} 3080 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 0 0 0 {name=MPCP l=0.13u w=72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 0 0 0 {name=MPCP l=0.13u w=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 30 0 1 {name=l27 lab=DPP}
 C {lab_pin.sym} 3620 0 0 0 {name=l28 lab=VCP}
 C {lab_pin.sym} 3660 -30 0 1 {name=l29 lab=PCP}
 C {lab_pin.sym} 3660 0 0 1 {name=l30 lab=VDDA}
 T {cascode 4x input width} 3600 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MPP l=0.5u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MPP l=0.15u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l31 lab=PCP}
 C {lab_pin.sym} -20 360 0 0 {name=l32 lab=INP}
 C {lab_pin.sym} 20 330 0 1 {name=l33 lab=RT}
 C {lab_pin.sym} 20 360 0 1 {name=l34 lab=VDDA}
-T {W 1.5x NMOS: NMOS settles in weak-moderate inversion} -40 420 0 0 0.2 0.2 {}
+T {W 1.2x NMOS, wider raises Cin more than gm} -40 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=MONP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l35 lab=OUTP}
 C {lab_pin.sym} 500 360 0 0 {name=l36 lab=INTG}
 C {lab_pin.sym} 540 390 0 1 {name=l37 lab=DNP}
 C {lab_pin.sym} 540 360 0 1 {name=l38 lab=VSS}
 T {cut-off switch in the current path} 480 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MOPP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MOPP l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 1 {name=l39 lab=OUTP}
 C {lab_pin.sym} 1020 360 0 0 {name=l40 lab=INTG}
 C {lab_pin.sym} 1060 390 0 1 {name=l41 lab=DPP}
 C {lab_pin.sym} 1060 360 0 1 {name=l42 lab=VSS}
-T {cut-off switch, small to limit injection} 1000 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 360 0 0 {name=MNN l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: passes the high side, keeps the PMOS cascode out of triode} 1000 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 360 0 0 {name=MNN l=0.15u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 330 0 1 {name=l43 lab=NCN}
 C {lab_pin.sym} 1540 360 0 0 {name=l44 lab=INN}
 C {lab_pin.sym} 1580 390 0 1 {name=l45 lab=RB}
 C {lab_pin.sym} 1580 360 0 1 {name=l46 lab=VSS}
-T {L 0.5u: Vtn + Vtp below the reservoir at ss 0 C} 1520 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 360 0 0 {name=MNCN l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.15u for gm per input C, loses headroom at ss 0 C} 1520 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 360 0 0 {name=MNCN l=0.13u w=52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 1 {name=l47 lab=DNN}
 C {lab_pin.sym} 2060 360 0 0 {name=l48 lab=VCN}
 C {lab_pin.sym} 2100 390 0 1 {name=l49 lab=NCN}
 C {lab_pin.sym} 2100 360 0 1 {name=l50 lab=VSS}
 T {cascode 4x input width} 2040 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 360 0 0 {name=MPCN l=0.13u w=72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 360 0 0 {name=MPCN l=0.13u w=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 390 0 1 {name=l51 lab=DPN}
 C {lab_pin.sym} 2580 360 0 0 {name=l52 lab=VCP}
 C {lab_pin.sym} 2620 330 0 1 {name=l53 lab=PCN}
 C {lab_pin.sym} 2620 360 0 1 {name=l54 lab=VDDA}
 T {cascode 4x input width} 2560 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 360 0 0 {name=MPN l=0.5u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 360 0 0 {name=MPN l=0.15u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 390 0 1 {name=l55 lab=PCN}
 C {lab_pin.sym} 3100 360 0 0 {name=l56 lab=INN}
 C {lab_pin.sym} 3140 330 0 1 {name=l57 lab=RT}
 C {lab_pin.sym} 3140 360 0 1 {name=l58 lab=VDDA}
-T {W 1.5x NMOS: NMOS settles in weak-moderate inversion} 3080 420 0 0 0.2 0.2 {}
+T {W 1.2x NMOS, wider raises Cin more than gm} 3080 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 360 0 0 {name=MONN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 330 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 3620 360 0 0 {name=l60 lab=INTG}
 C {lab_pin.sym} 3660 390 0 1 {name=l61 lab=DNN}
 C {lab_pin.sym} 3660 360 0 1 {name=l62 lab=VSS}
 T {cut-off switch in the current path} 3600 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MOPN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MOPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l63 lab=OUTN}
 C {lab_pin.sym} -20 720 0 0 {name=l64 lab=INTG}
 C {lab_pin.sym} 20 750 0 1 {name=l65 lab=DPN}
 C {lab_pin.sym} 20 720 0 1 {name=l66 lab=VSS}
-T {cut-off switch, small to limit injection} -40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 720 0 0 {name=RC1 w=0.5u l=86u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {6u: passes the high side, keeps the PMOS cascode out of triode} -40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 720 0 0 {name=RC1 w=0.5u l=103.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 690 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 520 750 0 1 {name=l68 lab=VCN}
-T {divider at 10 uA, VCN 0.75 V, VCP 0.5 V} 480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 720 0 0 {name=RC2 w=0.5u l=48u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider at 10 uA, VCN 0.66 V, VCP 0.42 V: splits the stack headroom} 480 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 720 0 0 {name=RC2 w=0.5u l=46u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 690 0 1 {name=l69 lab=VCN}
 C {lab_pin.sym} 1040 750 0 1 {name=l70 lab=VCP}
-T {25 kOhm} 1000 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 720 0 0 {name=RC3 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {24 kOhm} 1000 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 720 0 0 {name=RC3 w=0.5u l=80.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 690 0 1 {name=l71 lab=VCP}
 C {lab_pin.sym} 1560 750 0 1 {name=l72 lab=VSS}
-T {50 kOhm} 1520 780 0 0 0.2 0.2 {}
+T {42 kOhm} 1520 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 720 0 0 {name=CCN model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 690 0 1 {name=l73 lab=VCN}
 C {lab_pin.sym} 2080 750 0 1 {name=l74 lab=VSS}
