@@ -102,3 +102,42 @@ it costs, what we changed, and the bench or test that now covers it.
      - The noise bench holds the reservoir through its reset switches.
        Noise budget 220 uVrms at 80 C.
      - noise bench
+   * - R2-1
+     - The stage gain is gm tnom / C, and tnom follows IREF, not gm. From
+       1.14 V to 1.26 V the gain moves by more than 4.4/3.6 allows, and no
+       row measured it.
+     - Blocks function at slow and fast
+     - The conversion bench fits the stage gain, and the row stage_gain
+       holds it to 3.6 to 4.4 at every corner. The FIA block bench gives
+       1.90 at slow, 3.99 at typical and 5.50 at fast. Setting VTC2's
+       current from a replica of the FIA inverter, so that tnom follows
+       C/gm, is not built yet.
+     - conversion bench (row stage_gain), FIA block bench
+   * - R2-2
+     - A 48-level ramp on a real, noisy part resolves the FIA's cubic term
+       only to about 75%, so the chosen DT_TRIM can land many steps away.
+       The noiseless trim run hides this.
+     - Costs the RITC improvement on silicon
+     - Not built yet. The procedure needs about 10,000 residue codes a fit,
+       drawn from the simulated levels with the model's noise and
+       backend, and its code spread checked at each corner. That waits for
+       the model.
+     - pending row review:trim_ramp_noise
+   * - R2-3
+     - RITC is measured only in code 0, so a wrong tap in any other code
+       passes every row.
+     - Blocks RITC in six of seven codes
+     - The conversion bench measures the integration window at every
+       threshold +/-20 mV level (abs(Vres) = 30 mV) and compares each
+       code's dt with code 0's.
+     - conversion bench (row dt_per_code)
+   * - R2-4
+     - Switches that pass VCM = 0.6 V have no gate overdrive at ss,
+       1.14 V, 0 C, so the bottom plates may not settle before the VTCs
+       start.
+     - Blocks threshold_error at slow
+     - Measured at 105 kOhm um for an NMOS at slow. Every VCM switch got a
+       boosted gate within VCM + 1.2 V. Bottom-plate settling before the
+       VTCs start is now a row of its own.
+     - cdac_half block bench (rows bottom_settling_code and
+       bottom_settling_spare)

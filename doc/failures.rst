@@ -30,8 +30,102 @@ START before the CDAC moved
    START at DONE + 0.4 ns came before HI and LO, which the logic drives
    0.5 ns after DONE. START is now taken at DONE + 0.62 ns at typical.
 
+Sampler and CDAC
+----------------
+
+VCM switches without overdrive at slow
+   At ss, 1.14 V and 0 C an NMOS with its gate at the supply and its source
+   at 0.6 V measured 105 kOhm um (30 kOhm um at typical). Every switch that
+   passes VCM (top plate, bottom plates, FIA output reset) now has a
+   cap-kick boosted gate, kept within VCM + 1.2 V.
+
+Booster deadlocked at slow
+   The booster's pass gate was pulled towards VCM by an NMOS gated from
+   VDDA with only 0.54 V of gate drive. A regenerative pull gated by the
+   boosted output and a weak start pull to VSS fixed it.
+
+Top plates not held during tracking
+   The booster's precharge PMOS, gated by the output, raced the kick and
+   drained it, so the top-plate switch gate reached only 1.22 V at slow and
+   the attenuation fell to 0.59. The precharge PMOS is now weak
+   (0.5 um / 0.3 um).
+
+VCMB overlapped the code drive
+   VCMB turned off slowly, fought HI and LO, and left 18 mV of residue
+   unsettled at START at slow. A weak regenerative hold, a strong park PMOS
+   and wider drivers bring that to 0.32 mV.
+
+FIA
+---
+
+Sources floating between integrations
+   With switches between the inverters' sources and the reservoir, the
+   sources drifted to 0.8 V and 0.3 V, and charge sharing at START pulled
+   the output common mode down by 140 mV. The sources now sit on the
+   reservoir plates for good, and the cut-off switches are in the output
+   current path, separately for the NMOS and PMOS sides.
+
+Input NMOS in triode under cascodes at VCM
+   The short cascode's threshold (about 0.45 V) left the input NMOS with
+   85 mV of drain voltage. The cascode gates are biased from an rppd divider
+   with large decoupling, which also stops the 0.22 V kick they took at
+   START.
+
+Stage gain of 1.9 with L = 0.5 um inputs
+   The input capacitance (164 fF a side) pulled the top-plate attenuation to
+   0.68, and the FIA gain over 1 ns was only 2.8. Shorter input devices
+   alone helped less than expected, because the inputs work in weak to
+   moderate inversion. With L = 0.15 um, the cascode bias moved to share
+   the reservoir's headroom, and the PMOS-side cut-off switch widened, the
+   stage gain is 3.99 at typical. The slow corner loses most of its
+   overdrive at this length (stage gain 1.9), which stays an open row.
+
+Bias
+----
+
+IREF loop at 32 degrees
+   A pole at the forcing node (43 kOhm against the input pair's gate) cut
+   the phase margin. A smaller input pair and 600 fF on the pass gate give
+   65 degrees.
+
+Time domain
+-----------
+
+Half delay cannot reach Tu/2
+   A starved cell has about 60 ps of fixed delay, so the half delay is a
+   unit cell plus Tu/2, and the N chain's head and the residue path's P
+   side both use it.
+
+Thresholds 15 mV off from uneven tap loads
+   Taps carried one to four arbiter inputs, which moved the intervals by 10
+   to 16 ps. Dummy arbiter inputs now load every tap alike.
+
+Slow arbiter
+   A NOR hold latch made the decision take 200 ps, which ate into Td. The
+   hold latch is now a NAND latch set straight from the arbiter node (91 ps),
+   with a dummy load that keeps the arbiter's offset at 0.3 ps.
+
+VTCs precharged before the residue edges were out
+   With VTCEN falling at a fixed time, late rising edges in the chains were
+   overtaken by the falling ones at slow. The strobe LAST is now the AND of
+   the residue edges RP and RN, so DONE, the VTC precharge and START all
+   follow the residue generator at every corner.
+
 Logic and simulators
 --------------------
+
+Icarus shim in d_cosim
+   The Icarus shim prints "time reversal" errors whenever ngspice rejects a
+   time step just after a digital event, and such an error voids a sign-off
+   run. The whole-stage benches run the same RTL as a Verilator model in
+   d_cosim, which gave identical residues and codes in a two-conversion
+   comparison. The logic testbench still runs in Icarus.
+
+Whole-stage runs past 30 minutes
+   The first conversion bench ran for over 30 minutes. Its 10 ps output step
+   capped the time step, and reltol = 1e-4 with the sparse solver doubled
+   the work. With a 100 ps step, reltol = 1e-3 and KLU, two conversions took
+   77 s instead of 178 s, and the residue moved by 0.8 mV in 179 mV.
 
 Bit order through d_cosim
    The Icarus shim hands the first d_cosim node over as the most significant

@@ -69,9 +69,15 @@ def report_conversion(folder):
     normal = [(level, record) for level, record in zip(levels, records) if level.kind != "overrange"]
     print(f"errors = {judge.count_errors(levels)}")
     print(f"stage_gain = {judge.stage_gain(levels):.4f}")
-    spread = judge.dt_spread([level for level, _ in normal], [record["width"] for _, record in normal])
-    print(f"dt_spread_pct = {100 * spread:.2f}")
     print(f"cutoff_margin_ns = {min(r['cutoff_margin'] for r in records) * 1e9:.3f}")
+
+    # dt needs every code's centre in its own code, so wrong codes leave it unmeasured
+    try:
+        spread = judge.dt_spread([level for level, _ in normal], [record["width"] for _, record in normal])
+    except BenchDataError as error:
+        print(f"conversion: dt per code not measured: {error}", file=sys.stderr)
+    else:
+        print(f"dt_spread_pct = {100 * spread:.2f}")
 
 
 def report_thd(folder, name="thd"):

@@ -252,22 +252,12 @@ C {lab_pin.sym} 2020 2130 0 0 {name=l173 lab=done_low}
 C {lab_pin.sym} 1980 2160 0 0 {name=l174 lab=DONE}
 C {lab_pin.sym} 2020 2190 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 2020 2160 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2000 0 0 {name=MPVTC0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1970 0 0 {name=l177 lab=VDDD}
-C {lab_pin.sym} 2480 2000 0 0 {name=l178 lab=done_delay2}
-C {lab_pin.sym} 2520 2030 0 0 {name=l179 lab=vtc_stack0}
-C {lab_pin.sym} 2520 2000 0 0 {name=l180 lab=VDDD}
-T {Wp 12u in series: two VTC enables, after the VCMA pin} 2550 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2160 0 0 {name=MPVTC1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 2130 0 0 {name=l181 lab=vtc_stack0}
+T {8u: both VTC enables, from the VCMA pin until CLK fall} 2550 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2160 0 0 {name=MPVTC1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2130 0 0 {name=l181 lab=VDDD}
 C {lab_pin.sym} 2480 2160 0 0 {name=l182 lab=vcma_b}
 C {lab_pin.sym} 2520 2190 0 0 {name=l183 lab=VTCEN}
 C {lab_pin.sym} 2520 2160 0 0 {name=l184 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2320 0 0 {name=MNVTC0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 2290 0 0 {name=l185 lab=VTCEN}
-C {lab_pin.sym} 2680 2320 0 0 {name=l186 lab=done_delay2}
-C {lab_pin.sym} 2720 2350 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 2720 2320 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2480 0 0 {name=MNVTC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 2450 0 0 {name=l189 lab=VTCEN}
 C {lab_pin.sym} 2680 2480 0 0 {name=l190 lab=vcma_b}

@@ -32,12 +32,12 @@ C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=4e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=S}
 C {lab_pin.sym} 720 30 0 0 {name=l14 lab=VSS}
 T {rppd L 4u: degeneration, Kvtc follows 1/(I R)} 760 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MN3 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MN3 l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=VBNV}
 C {lab_pin.sym} 980 30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=VSS}
-T {2 VBNV units: trimmed part of the current} 1000 -70 0 0 0.2 0.2 {}
+T {3 VBNV units: the trimmed part, sets Kvtc near 0.8 ps/mV in the stage} 1000 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=X}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=VSS}

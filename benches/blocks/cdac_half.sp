@@ -8,16 +8,28 @@ vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
 vcm vcm 0 0.6
 
-* phases: CLK falls at 2 ns, rises at 7 ns
-vtopsw topsw 0 pwl(0 0 2n 0 2.05n {vdd} 7.03n {vdd} 7.08n 0)
-vtrack track 0 pwl(0 0 2.05n 0 2.1n {vdd} 7.08n {vdd} 7.13n 0)
-vvcma vcma 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 7.1n 0 7.15n {vdd})
-vvcmb vcmb 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 7.1n 0 7.15n {vdd} 8.8n {vdd} 8.85n 0)
+* phase_gen edges after CLK rise (50% points, 150 fF loads) for typ, slow and fast
+* The corner is told by the supply, because signoff passes no corner name.
+.param slow = {vdd < 1.17 ? 1 : 0}
+.param fast = {vdd > 1.23 ? 1 : 0}
+.param t_topsw = {7n + (slow ? 67p : fast ? 44p : 52p)}
+.param t_track = {7n + (slow ? 241p : fast ? 142p : 179p)}
+.param t_vcma = {7n + (slow ? 384p : fast ? 218p : 282p)}
+.param t_vcmb = {7n + (slow ? 426p : fast ? 248p : 317p)}
+.param t_vtcen = {7n + (slow ? 637p : fast ? 352p : 463p)}
+vdeadline deadline 0 {t_vtcen}
+rdeadline deadline 0 1meg
+
+* phases: CLK falls at 2 ns, rises at 7 ns, edges of 50 ps
+vtopsw topsw 0 pwl(0 0 2n 0 2.05n {vdd} {t_topsw - 25p} {vdd} {t_topsw + 25p} 0)
+vtrack track 0 pwl(0 0 2.05n 0 2.1n {vdd} {t_track - 25p} {vdd} {t_track + 25p} 0)
+vvcma vcma 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcma - 25p} 0 {t_vcma + 25p} {vdd})
+vvcmb vcmb 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcmb - 25p} 0 {t_vcmb + 25p} {vdd} 8.8n {vdd} 8.85n 0)
 vdone done 0 pwl(0 0 8.85n 0 8.9n {vdd})
 
-* Vin 370 mV, code 3
-vsp0 srcp0 0 0.7850
-vsn0 srcn0 0 0.4150
+* Vin 400 mV, code 3, full-scale step on the bottom plates
+vsp0 srcp0 0 0.8
+vsn0 srcn0 0 0.4
 rsp0 srcp0 vinp0 25
 rsn0 srcn0 vinn0 25
 xbp0 vinp0 gp0 track vdda vss bootstrap
@@ -51,20 +63,184 @@ xcn2 vinn2 gn2 topn2 topsw vcma vcmb vss done done done done done done vss vss v
 xlp2 topp2 vss cap_cmim w=6.3u l=6.3u m=1
 xln2 topn2 vss cap_cmim w=6.3u l=6.3u m=1
 
-.save v(topp0) v(topn0) v(topp1) v(topn1) v(topp2) v(topn2) v(xcp0.bot0) v(xcp0.bot6) v(vinp0)
+.save v(vdda) v(vcm) v(topp0) v(topn0) v(topp1) v(topn1) v(topp2) v(topn2) v(vinp0) v(vinn0) v(deadline)
+.save v(xcp0.bot0) v(xcp0.bot6) v(xcn0.bot0) v(xcn0.bot6)
+.save v(xcp0.t_top) v(xcp0.t_pg) v(xcp0.topg) v(xcp0.b_top) v(xcp0.b_pg) v(xcp0.vcmbg) v(xcp0.a_top) v(xcp0.a_pg) v(xcp0.vcmag)
+.save v(xcn0.t_top) v(xcn0.t_pg) v(xcn0.topg) v(xcn0.b_top) v(xcn0.b_pg) v(xcn0.vcmbg) v(xcn0.a_top) v(xcn0.a_pg) v(xcn0.vcmag)
 .tran 5p 10.2n
 
 .control
 set num_threads=1
 run
 
-* bottom plates to VCM, 0.45 ns after CLK rise
-meas tran held find v(vinp0) at=6.99n
-meas tran bot_b find v(xcp0.bot0) at=7.45n
-meas tran bot_a find v(xcp0.bot6) at=7.45n
-let settle_vcmb_pct = abs(bot_b - 0.6) / abs(held - 0.6) * 100
-let settle_vcma_pct = abs(bot_a - 0.6) / abs(held - 0.6) * 100
-print settle_vcmb_pct settle_vcma_pct
+* bottom plates to VCM at VTCEN rise, both halves of the full-scale case
+meas tran t_deadline find v(deadline) at=1n
+meas tran held_p find v(vinp0) at=6.99n
+meas tran held_n find v(vinn0) at=6.99n
+meas tran bot_bp find v(xcp0.bot0) at=$&t_deadline
+meas tran bot_ap find v(xcp0.bot6) at=$&t_deadline
+meas tran bot_bn find v(xcn0.bot0) at=$&t_deadline
+meas tran bot_an find v(xcn0.bot6) at=$&t_deadline
+let settle_vcmb_pct = max(abs(bot_bp - 0.6) / abs(held_p - 0.6), abs(bot_bn - 0.6) / abs(held_n - 0.6)) * 100
+let settle_vcma_pct = max(abs(bot_ap - 0.6) / abs(held_p - 0.6), abs(bot_an - 0.6) / abs(held_n - 0.6)) * 100
+echo "settle_vcmb_pct = $&settle_vcmb_pct"
+echo "settle_vcma_pct = $&settle_vcma_pct"
+
+* boosted gates, at most VCM + 1.2 V, and the worst Vgs or Vgd of the boosted devices
+let gate_max = 0
+let boost_vgs_switch = 0
+let boost_vgs_pass = 0
+let boost_vgs_precharge = 0
+let boost_vgs_hold = 0
+let stress = abs(v(xcp0.topg))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcp0.topg) - v(topp0))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.topg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.t_top) - v(xcp0.t_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.topg) - v(xcp0.t_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.t_top) - v(xcp0.topg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcp0.topg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcp0.topg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+let stress = abs(v(xcp0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcp0.vcmbg) - v(xcp0.bot0))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.vcmbg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.b_top) - v(xcp0.b_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.vcmbg) - v(xcp0.b_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.b_top) - v(xcp0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcp0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcp0.vcmbg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+let stress = abs(v(xcp0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcp0.vcmag) - v(xcp0.bot6))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.vcmag) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcp0.a_top) - v(xcp0.a_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.vcmag) - v(xcp0.a_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcp0.a_top) - v(xcp0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcp0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcp0.vcmag) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+let stress = abs(v(xcn0.topg))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcn0.topg) - v(topn0))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.topg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.t_top) - v(xcn0.t_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.topg) - v(xcn0.t_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.t_top) - v(xcn0.topg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcn0.topg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcn0.topg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+let stress = abs(v(xcn0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcn0.vcmbg) - v(xcn0.bot0))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.vcmbg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.b_top) - v(xcn0.b_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.vcmbg) - v(xcn0.b_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.b_top) - v(xcn0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcn0.vcmbg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcn0.vcmbg) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+let stress = abs(v(xcn0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let gate_max = max(gate_max, worst)
+let stress = abs(v(xcn0.vcmag) - v(xcn0.bot6))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.vcmag) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_switch = max(boost_vgs_switch, worst)
+let stress = abs(v(xcn0.a_top) - v(xcn0.a_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.vcmag) - v(xcn0.a_pg))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_pass = max(boost_vgs_pass, worst)
+let stress = abs(v(xcn0.a_top) - v(xcn0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(vdda) - v(xcn0.vcmag))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_precharge = max(boost_vgs_precharge, worst)
+let stress = abs(v(xcn0.vcmag) - v(vcm))
+meas tran worst max stress from=1n to=10.2n
+let boost_vgs_hold = max(boost_vgs_hold, worst)
+echo "gate_max = $&gate_max"
+echo "boost_vgs_switch = $&boost_vgs_switch"
+echo "boost_vgs_pass = $&boost_vgs_pass"
+echo "boost_vgs_precharge = $&boost_vgs_precharge"
+echo "boost_vgs_hold = $&boost_vgs_hold"
 
 * differential residue at START and settled
 meas tran tp0 find v(topp0) at=9.2n
@@ -82,7 +258,7 @@ meas tran fn2 find v(topn2) at=10.15n
 let x = vector(3)
 let y = vector(3)
 let early = vector(3)
-let x[0] = 0.37 - 3 * 0.1
+let x[0] = 0.4 - 3 * 0.1
 let y[0] = fp0 - fn0
 let early[0] = tp0 - tn0
 let x[1] = 0.02 - 0 * 0.1
@@ -91,7 +267,6 @@ let early[1] = tp1 - tn1
 let x[2] = -0.23 - -2 * 0.1
 let y[2] = fp2 - fn2
 let early[2] = tp2 - tn2
-let n = length(x)
 let xm = mean(x)
 let ym = mean(y)
 let slope = mean((x - xm) * (y - ym)) / mean((x - xm)^2)
@@ -99,9 +274,18 @@ let a = -slope
 let offset_mv = (ym - slope * xm) * 1e3
 let fit_error_mv = vecmax(abs(y - (slope * x + offset_mv / 1e3))) * 1e3
 let start_error_mv = vecmax(abs(early - y)) * 1e3
-let cm_top_mv = (mean(fp0) + mean(fn0)) / 2 * 1e3
-print a offset_mv fit_error_mv start_error_mv cm_top_mv
-print x y early
+let cm_top_mv = (fp0 + fn0) / 2 * 1e3
+echo "a = $&a"
+echo "offset_mv = $&offset_mv"
+echo "fit_error_mv = $&fit_error_mv"
+echo "start_error_mv = $&start_error_mv"
+echo "cm_top_mv = $&cm_top_mv"
+let residue_0_mv = y[0] * 1e3
+let residue_1_mv = y[1] * 1e3
+let residue_2_mv = y[2] * 1e3
+echo "residue_0_mv = $&residue_0_mv"
+echo "residue_1_mv = $&residue_1_mv"
+echo "residue_2_mv = $&residue_2_mv"
 .endc
 
 .end

@@ -6,14 +6,17 @@ ibn vddd vbn 10u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ibp vbp 0 10u
 xbp vbp vbp vddd vddd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* gates of the flash chains on the same lines
+cbn vbn 0 3p
+cbp vbp vddd 1p
 
-* RP at 1.6 ns, RN Tres later, START at 2.2 ns until 5 ns, reset until 0.3 ns
+* RP at 1.6 ns, RN Tres later, both fall again at 2.1 ns before START (2.2 ns until 5 ns), reset until 0.3 ns and from 5 ns
 .param tres=40p code=8 ritc=1
 .param b0={code - 2 * floor(code / 2)} b1={floor(code / 2) - 2 * floor(code / 4)}
 .param b2={floor(code / 4) - 2 * floor(code / 8)} b3={floor(code / 8)}
-vrst rst 0 pwl(0 {vddd} 0.3n {vddd} 0.35n 0)
-vrp srp 0 pulse(0 {vddd} 1.6n 50p 50p 1n 10n)
-vrn srn 0 pulse(0 {vddd} {1.6n + tres} 50p 50p 1n 10n)
+vrst rst 0 pwl(0 {vddd} 0.3n {vddd} 0.35n 0 5n 0 5.05n {vddd})
+vrp srp 0 pulse(0 {vddd} 1.6n 50p 50p 0.45n 10n)
+vrn srn 0 pulse(0 {vddd} {1.6n + tres} 50p 50p {0.45n - tres} 10n)
 vst sst 0 pulse(0 {vddd} 2.2n 50p 50p 2.8n 10n)
 xr1 srp srpb vddd 0 benchinv
 xr2 srpb rp vddd 0 benchinv
@@ -26,7 +29,8 @@ vd0 dt0 0 {b0 * vddd}
 vd1 dt1 0 {b1 * vddd}
 vd2 dt2 0 {b2 * vddd}
 vd3 dt3 0 {b3 * vddd}
-xc rp rn start rst ritc_en dt0 dt1 dt2 dt3 vbn vbp integ vddd 0 cutoff_clock
+vddc vddc 0 {vddd}
+xc rp rn start rst ritc_en dt0 dt1 dt2 dt3 vbn vbp integ vddc 0 cutoff_clock
 * the FIA's cut-off switches as load
 cl integ 0 10f
 
@@ -36,7 +40,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends
 
 .option method=gear reltol=1e-4
-.save v(vddd) v(start) v(integ)
+.save v(vddd) v(start) v(integ) i(vddc)
 
 .control
 alterparam ritc=0
@@ -405,5 +409,33 @@ echo dt_ratio_fit = $&slope
 echo dt_offset_fit_ps = $&icpt
 echo dt_at_tres0_ps = $&dt_zero_ps
 echo dt_lin_dev_ps = $&dt_lin_dev_ps
+alterparam tres=-10p
+reset
+tran 2p 4.5n
+let half = v(vddd)[0] / 2
+meas tran t_s when v(start)=$&half rise=1
+meas tran t_f when v(integ)=$&half fall=1
+meas tran t_r when v(integ)=$&half rise=1
+let u9 = (t_f - t_s) * 1e12
+set u9 = "$&u9"
+let m9 = $u9 - $off
+echo dt_at_tres_10n_ps = $&m9
+alterparam tres=-40p
+reset
+tran 2p 4.5n
+let half = v(vddd)[0] / 2
+meas tran t_s when v(start)=$&half rise=1
+meas tran t_f when v(integ)=$&half fall=1
+meas tran t_r when v(integ)=$&half rise=1
+let u10 = (t_f - t_s) * 1e12
+set u10 = "$&u10"
+let m10 = $u10 - $off
+echo dt_at_tres_40n_ps = $&m10
+alterparam tres=40p
+reset
+tran 5p 10.3n
+meas tran qc integ i(vddc) from=0.3n to=10.3n
+let power_uw = -qc * v(vddd)[0] / 10n * 1e6
+echo power_uw = $&power_uw
 .endc
 .end

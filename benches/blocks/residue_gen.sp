@@ -7,7 +7,7 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ibp vbp 0 10u
 xbp vbp vbp vddd vddd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-* Kvtc = 0.8 ps/mV, TIP at 0.8 ns, edges of 50 ps through a bench inverter pair sized like the VTC output
+* edges spaced by Kvtc = Tu / 100 mV, Tu measured on the P chain first; TIP at 0.8 ns, 50 ps edges through a bench inverter pair
 .param vin=40 kvtc=0.8p
 .param tip=0.8n tin={0.8n + kvtc * vin}
 vrst rst 0 pwl(0 {vddd} 0.3n {vddd} 0.35n 0)
@@ -30,9 +30,22 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={m}
 .ends
 
 .option method=gear reltol=1e-4
-.save v(vddd) v(tip) v(tin) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(rp) v(rn) v(last)
+.save v(vddd) v(tip) v(tin) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(rp) v(rn) v(last) v(xf.p0) v(xf.p3)
 
 .control
+alterparam vin=0
+reset
+tran 2p 3n
+let half = v(vddd)[0] / 2
+meas tran t_p0 when v(xf.p0)=$&half rise=1
+meas tran t_p3 when v(xf.p3)=$&half rise=1
+let tu = (t_p3 - t_p0) / 3
+let tu_ps = tu * 1e12
+let kv = tu / 100
+echo tu_ps = $&tu_ps
+set kvs = "$&kv"
+alterparam kvtc = $kvs
+destroy all
 let errmax = 0
 let codeerr = 0
 echo vin_mv code tres_ps expected_ps error_ps rp_after_later_ps last_after_later_ps
@@ -54,7 +67,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -3)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-375 - (-3) * 100)
+let want = $kvs * 1e12 * (-375 - (-3) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -85,7 +98,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -3)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-260 - (-3) * 100)
+let want = $kvs * 1e12 * (-260 - (-3) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -116,7 +129,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -2)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-240 - (-2) * 100)
+let want = $kvs * 1e12 * (-240 - (-2) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -147,7 +160,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -2)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-160 - (-2) * 100)
+let want = $kvs * 1e12 * (-160 - (-2) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -178,7 +191,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -1)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-140 - (-1) * 100)
+let want = $kvs * 1e12 * (-140 - (-1) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -209,7 +222,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne -1)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-60 - (-1) * 100)
+let want = $kvs * 1e12 * (-60 - (-1) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -240,7 +253,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 0)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (-40 - (0) * 100)
+let want = $kvs * 1e12 * (-40 - (0) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -271,7 +284,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 0)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (40 - (0) * 100)
+let want = $kvs * 1e12 * (40 - (0) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -302,7 +315,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 1)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (60 - (1) * 100)
+let want = $kvs * 1e12 * (60 - (1) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -333,7 +346,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 1)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (140 - (1) * 100)
+let want = $kvs * 1e12 * (140 - (1) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -364,7 +377,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 2)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (160 - (2) * 100)
+let want = $kvs * 1e12 * (160 - (2) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -395,7 +408,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 2)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (240 - (2) * 100)
+let want = $kvs * 1e12 * (240 - (2) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -426,7 +439,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 3)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (260 - (3) * 100)
+let want = $kvs * 1e12 * (260 - (3) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
@@ -457,7 +470,7 @@ meas tran h5 find v(th5) at=2.8n
 let code = (h0 gt half) + (h1 gt half) + (h2 gt half) + (h3 gt half) + (h4 gt half) + (h5 gt half)
 let codeerr = codeerr + ((code - 3) ne 3)
 let tres = (t_rn - t_rp) * 1e12
-let want = 0.8 * (375 - (3) * 100)
+let want = $kvs * 1e12 * (375 - (3) * 100)
 let err = tres - want
 let later = t_tip
 if t_tin gt t_tip
