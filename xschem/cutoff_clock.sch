@@ -411,12 +411,12 @@ C {lab_pin.sym} 700 1800 0 0 {name=l298 lab=RST}
 C {lab_pin.sym} 740 1830 0 0 {name=l299 lab=VSS}
 C {lab_pin.sym} 740 1800 0 0 {name=l300 lab=VSS}
 T {L 0.5u: X sits a little below VSS until START, keep the leakage low} 760 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1800 0 0 {name=MPR l=1u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1800 0 0 {name=MPR l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1770 0 0 {name=l301 lab=VDDD}
 C {lab_pin.sym} 940 1800 0 0 {name=l302 lab=VBP}
 C {lab_pin.sym} 980 1830 0 0 {name=l303 lab=R}
 C {lab_pin.sym} 980 1800 0 0 {name=l304 lab=VDDD}
-T {6 VBP units: ramp current, with CC and CY sets tnom} 1000 1730 0 0 0.2 0.2 {}
+T {4 VBP units: ramp current, with CC and CY sets tnom near 1.1 ns in the stage} 1000 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPRS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l305 lab=R}
 C {lab_pin.sym} 1180 1800 0 0 {name=l306 lab=STARTB}
