@@ -34,13 +34,10 @@ stage: netlist rtl
 	signoff sim signoff/gelresiduestage.toml conversion --corner typ
 	signoff sim signoff/gelresiduestage.toml thd --corner typ
 
-# production procedure at each corner, then the committed tables
+# production procedure at every corner at once, then the committed tables
 trim: netlist rtl
 	rm -rf build/trim && mkdir -p build/trim
-	for corner in typ slow fast; do \
-	  TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim --corner $$corner; \
-	  test -s build/trim/$$corner.csv || exit 1; \
-	done
+	TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim
 	python3 -m gelres.trimtable build/trim
 
 # Conversion control in Icarus

@@ -1,7 +1,8 @@
 * gelresiduestage conversion bench: held inputs over the full scale
 *
-* Levels: a warm-up at 0, +/-375 mV, each code centre, each threshold +/-20 mV,
-* in alternating sign, then +/-450 mV each followed by a normal level.
+* Levels: two warm-up conversions at 0, each code centre, each threshold +/-20 mV
+* and +/-375 mV, in alternating sign, then +/-450 mV each followed by a normal
+* level. The stage's bias settles over its first conversions after start-up.
 
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/conversion_control.spice
@@ -14,27 +15,29 @@
 .option method=gear reltol=1e-3 klu
 
 vinp srcp 0 pwl(
-+ 0n 0.6000 6n 0.6000 6.05n 0.7875 16n 0.7875 16.05n 0.4125 26n 0.4125 26.05n 0.7500
-+ 36n 0.7500 36.05n 0.4500 46n 0.4500 46.05n 0.7000 56n 0.7000 56.05n 0.5000 66n 0.5000
-+ 66.05n 0.6500 76n 0.6500 76.05n 0.5500 86n 0.5500 86.05n 0.6000 96n 0.6000 96.05n 0.7350
-+ 106n 0.7350 106.05n 0.4650 116n 0.4650 116.05n 0.7150 126n 0.7150 126.05n 0.4850
-+ 136n 0.4850 136.05n 0.6850 146n 0.6850 146.05n 0.5150 156n 0.5150 156.05n 0.6650
-+ 166n 0.6650 166.05n 0.5350 176n 0.5350 176.05n 0.6350 186n 0.6350 186.05n 0.5650
-+ 196n 0.5650 196.05n 0.6150 206n 0.6150 206.05n 0.5850 216n 0.5850 216.05n 0.8250
-+ 226n 0.8250 226.05n 0.5500 236n 0.5500 236.05n 0.3750 246n 0.3750 246.05n 0.6500
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.60000 26n 0.60000
++ 26.05n 0.65000 36n 0.65000 36.05n 0.55000 46n 0.55000 46.05n 0.70000 56n 0.70000
++ 56.05n 0.50000 66n 0.50000 66.05n 0.75000 76n 0.75000 76.05n 0.45000 86n 0.45000
++ 86.05n 0.73500 96n 0.73500 96.05n 0.46500 106n 0.46500 106.05n 0.71500 116n 0.71500
++ 116.05n 0.48500 126n 0.48500 126.05n 0.68500 136n 0.68500 136.05n 0.51500 146n 0.51500
++ 146.05n 0.66500 156n 0.66500 156.05n 0.53500 166n 0.53500 166.05n 0.63500 176n 0.63500
++ 176.05n 0.56500 186n 0.56500 186.05n 0.61500 196n 0.61500 196.05n 0.58500 206n 0.58500
++ 206.05n 0.78750 216n 0.78750 216.05n 0.41250 226n 0.41250 226.05n 0.82500 236n 0.82500
++ 236.05n 0.55000 246n 0.55000 246.05n 0.37500 256n 0.37500 256.05n 0.65000
 + )
 vinn srcn 0 pwl(
-+ 0n 0.6000 6n 0.6000 6.05n 0.4125 16n 0.4125 16.05n 0.7875 26n 0.7875 26.05n 0.4500
-+ 36n 0.4500 36.05n 0.7500 46n 0.7500 46.05n 0.5000 56n 0.5000 56.05n 0.7000 66n 0.7000
-+ 66.05n 0.5500 76n 0.5500 76.05n 0.6500 86n 0.6500 86.05n 0.6000 96n 0.6000 96.05n 0.4650
-+ 106n 0.4650 106.05n 0.7350 116n 0.7350 116.05n 0.4850 126n 0.4850 126.05n 0.7150
-+ 136n 0.7150 136.05n 0.5150 146n 0.5150 146.05n 0.6850 156n 0.6850 156.05n 0.5350
-+ 166n 0.5350 166.05n 0.6650 176n 0.6650 176.05n 0.5650 186n 0.5650 186.05n 0.6350
-+ 196n 0.6350 196.05n 0.5850 206n 0.5850 206.05n 0.6150 216n 0.6150 216.05n 0.3750
-+ 226n 0.3750 226.05n 0.6500 236n 0.6500 236.05n 0.8250 246n 0.8250 246.05n 0.5500
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.60000 26n 0.60000
++ 26.05n 0.55000 36n 0.55000 36.05n 0.65000 46n 0.65000 46.05n 0.50000 56n 0.50000
++ 56.05n 0.70000 66n 0.70000 66.05n 0.45000 76n 0.45000 76.05n 0.75000 86n 0.75000
++ 86.05n 0.46500 96n 0.46500 96.05n 0.73500 106n 0.73500 106.05n 0.48500 116n 0.48500
++ 116.05n 0.71500 126n 0.71500 126.05n 0.51500 136n 0.51500 136.05n 0.68500 146n 0.68500
++ 146.05n 0.53500 156n 0.53500 156.05n 0.66500 166n 0.66500 166.05n 0.56500 176n 0.56500
++ 176.05n 0.63500 186n 0.63500 186.05n 0.58500 196n 0.58500 196.05n 0.61500 206n 0.61500
++ 206.05n 0.41250 216n 0.41250 216.05n 0.78750 226n 0.78750 226.05n 0.37500 236n 0.37500
++ 236.05n 0.65000 246n 0.65000 246.05n 0.82500 256n 0.82500 256.05n 0.55000
 + )
 
-.tran 100p 263n
+.tran 100p 277n
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * gelresiduestage sub-ADC thresholds: front end from the input pins, mid trim codes
 *
-* After a warm-up, each threshold gets three held levels (20 mV below, at and
+* After two warm-up conversions, each threshold gets three held levels (20 mV below, at and
 * 20 mV above it). The post script locates each threshold from the edge times
 * at its comparator and checks the comparator's decisions on either side.
 
@@ -50,7 +50,7 @@ cw_topn topn 0 20f
 cw_tip tip 0 5f
 cw_tin tin 0 5f
 
-.tran 100p 192n
+.tran 100p 202n
 
 .control
 set num_threads=1

@@ -17,6 +17,7 @@ from .waveform import BenchDataError, crossings, load_table, sample
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
 THD_CYCLES = 31
 THD_SAMPLES = 64
+WARM_UP = 2
 
 
 def check_trim(folder):
@@ -58,7 +59,7 @@ def classify(vin):
 def report_conversion(folder):
     time, columns = load_table(os.path.join(folder, "conversion.txt"), STAGE_COLUMNS + ["xdut.integ"])
     check_trim(folder)
-    records = conversions(time, columns)[1:]
+    records = conversions(time, columns)[WARM_UP:]
     levels = [judge.Level(r["vin"], classify(r["vin"]), r["code"], r["vout"]) for r in records]
 
     for level, record in zip(levels, records):
@@ -94,7 +95,7 @@ def report_thd(folder, name="thd"):
 def report_steps(folder):
     time, columns = load_table(os.path.join(folder, "steps.txt"), STAGE_COLUMNS + ["xdut.integ", "fia_in"])
     check_trim(folder)
-    records = conversions(time, columns)[1:]
+    records = conversions(time, columns)[WARM_UP:]
     fia_in = [float(np.interp(r["start"] - 50e-12, time, columns["fia_in"])) for r in records]
     vout = [r["vout"] for r in records]
     vin = [r["vin"] for r in records]
@@ -111,7 +112,7 @@ def report_threshold(folder):
     outputs = [f"th{k}" for k in range(6)]
     time, columns = load_table(os.path.join(folder, "threshold.txt"), ["clk", "srcp", "srcn"] + taps + outputs)
     high = float(np.max(columns["clk"]))
-    rises = crossings(time, columns["clk"], high / 2, rising=True)[1:]
+    rises = crossings(time, columns["clk"], high / 2, rising=True)[WARM_UP:]
     vin = sample(time, columns["srcp"] - columns["srcn"], rises - 0.1e-9)
 
     def first_edge(name, start):

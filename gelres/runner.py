@@ -16,6 +16,7 @@ COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.inte
 INCLUDES = ["spice/flash.spice", "spice/conversion_control.spice", "spice/gelresiduestage.spice",
             "benches/supplies.spice", "benches/harness.spice"]
 PERIOD_NS = 10
+WARM_UP = 2      # the stage's bias settles over its first conversions
 
 
 def input_source(name, levels, sign):
@@ -29,11 +30,17 @@ def input_source(name, levels, sign):
     return f"{name} src{'p' if sign > 0 else 'n'} 0 pwl({body})"
 
 
+def inline(path):
+    """A project SPICE file with $ROOT filled in, as signoff does for its own decks."""
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
 def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
     stop = PERIOD_NS * len(levels) + 7
     lines = [f"* held levels, VTC_TRIM {vtc_code}, DT_TRIM {dt_code}, RITC {int(ritc)}",
              f".include {header}", f".include {netlist}"]
-    lines += [f".include {os.path.join(ROOT, path)}" for path in INCLUDES]
+    lines += [inline(path) for path in INCLUDES]
     lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
               ".option method=gear reltol=1e-3 klu",
               input_source("vinp", levels, 1), input_source("vinn", levels, -1),
@@ -50,13 +57,22 @@ def spiceinit(folder):
     shutil.copy(source, os.path.join(folder, ".spiceinit"))
 
 
+def check_log(path, name):
+    """ngspice goes on after some failures (a model library that does not load), so read its log."""
+    with open(path) as handle:
+        for line in handle:
+            lowered = line.lower()
+            if lowered.startswith("error") or "cannot open" in lowered or "failed to load" in lowered:
+                raise BenchDataError(f"{name}: {line.strip()}")
+
+
 def run_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist, minutes=40):
-    """Simulate a warm-up at 0 V and then the levels. Returns one record a level."""
+    """Simulate the warm-up at 0 V and then the levels. Returns one record a level."""
     spiceinit(folder)
     table = f"{name}.txt"
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck([0.0] + list(levels), vtc_code, dt_code, ritc, header, netlist, table))
+        handle.write(deck([0.0] * WARM_UP + list(levels), vtc_code, dt_code, ritc, header, netlist, table))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         try:
@@ -66,8 +82,9 @@ def run_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist, mi
             raise BenchDataError(f"{name}: ngspice ran past {minutes} minutes") from error
     if done.returncode != 0:
         raise BenchDataError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
+    check_log(os.path.join(folder, f"{name}.log"), name)
     time, columns = load_table(os.path.join(folder, table), COLUMNS)
-    records = conversions(time, columns)[1:]
+    records = conversions(time, columns)[WARM_UP:]
     if len(records) != len(levels):
         raise BenchDataError(f"{name}: {len(records)} conversions for {len(levels)} levels")
     return records

@@ -220,7 +220,7 @@ def threshold_table(path, shift):
     """A front end whose thresholds all sit `shift` volts above ideal."""
     from gelres import thresholds as th
     kvtc, tu = 0.8e-9, 80e-12
-    levels = [0.0] + [t + d for t in (0.05, -0.05, 0.15, -0.15, 0.25, -0.25) for d in (-0.02, 0, 0.02)]
+    levels = [0.0, 0.0] + [t + d for t in (0.05, -0.05, 0.15, -0.15, 0.25, -0.25) for d in (-0.02, 0, 0.02)]
     time = np.arange(0, 10e-9 * len(levels) + 2e-9, 2e-12)
     columns = {name: np.zeros_like(time) for name in
                ["clk", "srcp", "srcn"] + [f"xflash.p{k}" for k in range(4)] + [f"xflash.n{k}" for k in range(3)]

@@ -81,3 +81,19 @@ def test_lost_threshold_fails():
 def test_dead_ritc_fails():
     with pytest.raises(BenchDataError):
         trim.dt_code(-10.0, 0.0)
+
+
+def test_runner_deck_and_log(tmp_path):
+    from gelres import runner
+    text = runner.deck([0.0, 0.1], 8, 9, True, "h.spice", "n.spice", "t.txt")
+    assert "$ROOT" not in text
+    assert ".param vtc_code=8 dt_code=9 ritc=1" in text
+    source = runner.input_source("vinp", [0.0, 0.1], 1)
+    assert "6n 0.60000 6.05n 0.65000" in source
+    good = tmp_path / "good.log"
+    good.write_text("Warning: singular matrix\nNo. of Data Rows : 10\n")
+    runner.check_log(good, "good")
+    bad = tmp_path / "bad.log"
+    bad.write_text("Cannot open shared library x.so\n")
+    with pytest.raises(BenchDataError):
+        runner.check_log(bad, "bad")
