@@ -105,6 +105,41 @@ Slow arbiter
    hold latch is now a NAND latch set straight from the arbiter node (91 ps),
    with a dummy load that keeps the arbiter's offset at 0.3 ps.
 
+Comparators set again by the falling taps
+   Each comparator's hold latch is set straight from its arbiter node. When
+   the VTCs were precharged again before integration, the taps fell in
+   random order, the arbiters decided a second time, and TH5 came out high
+   at every input, which the bubble correction turned into codes one or two
+   too high. VTCEN now stays high until CLK fall, after D is registered, so
+   the thermometer holds through integration. The VTCs therefore no longer
+   return their gate charge to the top plates before the FIA starts (about
+   0.6 fC differential at full scale in the VTC block bench). A hold latch
+   that locks out the second decision is the proper fix and is not built.
+
+Kvtc of 1.39 ps/mV in the stage
+   The VTC block bench shared one VBNV diode among 18 VTCs, and its 0.81
+   ps/mV did not hold on the bias block's line, where the VTCs ran slower
+   and Kvtc was 1.39 ps/mV. A third tail unit brings it to 0.94 ps/mV for
+   small inputs and 0.85 ps/mV at +/-300 mV. Kvtc moves steeply with the
+   tail current (0.49 ps/mV with four units), so VTC_TRIM steps are
+   coarser than the 2% of the plan.
+
+tnom of 0.75 ns in the stage
+   The cut-off clock gave 1.0 ns in its block bench but 0.754 ns on the bias
+   block's VBP line, which left the stage gain at 2.6. Four ramp units in
+   place of six give a 1.04 ns window and a stage gain of 3.75 at typical.
+
+Start-up
+   The first conversion after start-up gave 234 mV for +375 mV where later
+   ones give 291 mV, because the bias lines settle over the first
+   conversions. Benches now start with two warm-up conversions.
+
+Cut-off clock dt too small and flat
+   dt at Tres = 40 ps is 10.7 ps against about 20 ps, and DT_TRIM moves it
+   by only 0.92 to 1.04 of mid. The TVC's switch gates have 30 to 50 ps
+   edges and 28 unit drains sit on the steering node. Not fixed in this
+   cut.
+
 VTCs precharged before the residue edges were out
    With VTCEN falling at a fixed time, late rising edges in the chains were
    overtaken by the falling ones at slow. The strobe LAST is now the AND of
@@ -121,11 +156,20 @@ Icarus shim in d_cosim
    d_cosim, which gave identical residues and codes in a two-conversion
    comparison. The logic testbench still runs in Icarus.
 
+Trim runner without the logic
+   The trim bench writes its own decks, so signoff did not fill $ROOT in the
+   included d_cosim wrapper. The Verilator model did not load, ngspice went
+   on without the logic, and every code read 0. The runner now fills $ROOT
+   itself and fails on any "cannot open", "failed to load" or error line in
+   the ngspice log.
+
 Whole-stage runs past 30 minutes
    The first conversion bench ran for over 30 minutes. Its 10 ps output step
    capped the time step, and reltol = 1e-4 with the sparse solver doubled
    the work. With a 100 ps step, reltol = 1e-3 and KLU, two conversions took
-   77 s instead of 178 s, and the residue moved by 0.8 mV in 179 mV.
+   77 s instead of 178 s, and the residue moved by 0.8 mV in 179 mV. We
+   keep XSPICE's trtol of 1: with the option xtrtol = 7 the run took 44 s,
+   but the integration window moved by 18 ps and the residue by 6 mV.
 
 Bit order through d_cosim
    The Icarus shim hands the first d_cosim node over as the most significant

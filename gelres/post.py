@@ -11,7 +11,7 @@ import numpy as np
 
 from . import conversion as judge
 from . import cubic, spectrum, thresholds
-from .stage import conversions
+from .stage import conversions, windows
 from .waveform import BenchDataError, crossings, load_table, sample
 
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
@@ -64,21 +64,24 @@ def report_conversion(folder):
 
     for level, record in zip(levels, records):
         faults = "; ".join(judge.level_faults(level)) or "ok"
+        window = f"{record['width'] * 1e9:.3f} ns" if "width" in record else "none"
         print(f"level {level.vin * 1e3:+7.1f} mV  {level.kind:9s}  D {level.code:+d}  "
-              f"residue {level.vout * 1e3:+7.1f} mV  window {record['width'] * 1e9:.3f} ns  {faults}")
+              f"residue {level.vout * 1e3:+7.1f} mV  window {window}  {faults}")
 
-    normal = [(level, record) for level, record in zip(levels, records) if level.kind != "overrange"]
     print(f"errors = {judge.count_errors(levels)}")
     print(f"stage_gain = {judge.stage_gain(levels):.4f}")
-    print(f"cutoff_margin_ns = {min(r['cutoff_margin'] for r in records) * 1e9:.3f}")
 
-    # dt needs every code's centre in its own code, so wrong codes leave it unmeasured
+    # each window figure is left out, and its row unmeasured, when it cannot be taken
+    normal = [(level, record) for level, record in zip(levels, records) if level.kind != "overrange"]
     try:
-        spread = judge.dt_spread([level for level, _ in normal], [record["width"] for _, record in normal])
+        print(f"cutoff_margin_ns = {min(windows(records, 'cutoff_margin')) * 1e9:.3f}")
+    except BenchDataError as error:
+        print(f"conversion: cut-off margin not measured: {error}", file=sys.stderr)
+    try:
+        spread = judge.dt_spread([level for level, _ in normal], windows([record for _, record in normal]))
+        print(f"dt_spread_pct = {100 * spread:.2f}")
     except BenchDataError as error:
         print(f"conversion: dt per code not measured: {error}", file=sys.stderr)
-    else:
-        print(f"dt_spread_pct = {100 * spread:.2f}")
 
 
 def report_thd(folder, name="thd"):
@@ -96,7 +99,7 @@ def report_steps(folder):
     time, columns = load_table(os.path.join(folder, "steps.txt"), STAGE_COLUMNS + ["xdut.integ", "fia_in"])
     check_trim(folder)
     records = conversions(time, columns)[WARM_UP:]
-    fia_in = [float(np.interp(r["start"] - 50e-12, time, columns["fia_in"])) for r in records]
+    fia_in = [float(np.interp(start - 50e-12, time, columns["fia_in"])) for start in windows(records, "start")]
     vout = [r["vout"] for r in records]
     vin = [r["vin"] for r in records]
     coefficients = cubic.fit(fia_in, vout)

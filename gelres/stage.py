@@ -15,7 +15,8 @@ def decode(bits):
 
 def conversions(time, columns, vdd=None):
     """One record per CLK period: input at the rising edge, code and residue
-    after the falling edge, and the integration window inside the period."""
+    after the falling edge, and the integration window inside the period
+    where the table has INTEG and the period holds exactly one window."""
     clock = columns["clk"]
     high = vdd if vdd is not None else float(np.max(clock))
     if high < 0.5:
@@ -38,12 +39,19 @@ def conversions(time, columns, vdd=None):
             window = (time > rise) & (time < fall)
             start = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=True)
             stop = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=False)
-            if start.size != 1 or stop.size != 1 or stop[0] < start[0]:
-                raise BenchDataError(f"no single integration window after CLK rise at {rise * 1e9:.2f} ns")
-            record["start"] = start[0]
-            record["width"] = stop[0] - start[0]
-            record["cutoff_margin"] = fall - stop[0]
+            if start.size == 1 and stop.size == 1 and stop[0] > start[0]:
+                record["start"] = start[0]
+                record["width"] = stop[0] - start[0]
+                record["cutoff_margin"] = fall - stop[0]
         records.append(record)
     if not records:
         raise BenchDataError("no whole conversion in the record")
     return records
+
+
+def windows(records, key="width"):
+    """The integration windows of records that must each have one."""
+    missing = [record["rise"] for record in records if key not in record]
+    if missing:
+        raise BenchDataError(f"no single integration window after CLK rise at {missing[0] * 1e9:.2f} ns")
+    return [record[key] for record in records]

@@ -14,6 +14,7 @@ import numpy as np
 
 from . import trim
 from .runner import run_batch
+from .stage import windows
 from .waveform import BenchDataError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,7 +32,7 @@ def committed_codes(corner, path=TABLE):
 
 def dt_at_full_residue(records, levels):
     """dt at abs(Vres) = 50 mV from the windows at the outermost levels and at 0."""
-    width = {round(level, 4): record["width"] for level, record in zip(levels, records)}
+    width = {round(level, 4): value for level, value in zip(levels, windows(records))}
     edge = max(levels)
     if round(-edge, 4) not in width or 0.0 not in width:
         raise BenchDataError("dt needs the levels -x, 0 and +x")
