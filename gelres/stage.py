@@ -25,7 +25,7 @@ def conversions(time, columns, vdd=None):
     falls = crossings(time, clock, high / 2, rising=False)
 
     records = []
-    for rise in rises:
+    for index, rise in enumerate(rises):
         later = falls[falls > rise]
         if later.size == 0 or later[0] + HOLD_DELAY > time[-1]:
             break
@@ -36,7 +36,9 @@ def conversions(time, columns, vdd=None):
         bits = [int(sample(time, columns[f"d{bit}"], hold)[0] > high / 2) for bit in range(3)]
         record = {"rise": rise, "fall": fall, "vin": vin, "vout": vout, "code": decode(bits)}
         if "xdut.integ" in columns:
-            window = (time > rise) & (time < fall)
+            # the window may run past CLK fall, so look up to the next CLK rise
+            end = rises[index + 1] if index + 1 < rises.size else time[-1]
+            window = (time > rise) & (time < end)
             start = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=True)
             stop = crossings(time[window], columns["xdut.integ"][window], high / 2, rising=False)
             if start.size == 1 and stop.size == 1 and stop[0] > start[0]:

@@ -256,3 +256,14 @@ def test_threshold_report(tmp_path, monkeypatch, capsys, shift):
     assert post.main(["post", "threshold"]) == 0
     line = [l for l in capsys.readouterr().out.splitlines() if l.startswith("error_mv")][0]
     assert float(line.split("=")[1]) == pytest.approx(abs(shift) * 1e3, abs=0.3)
+
+
+def test_cutoff_after_clock_fall_gives_negative_margin():
+    time, columns = synthetic_stage([0, 0], [0.0, 0.0], [0.0, 0.0])
+    integ = np.zeros_like(time)
+    for rise in (5e-9, 15e-9):
+        integ[(time > rise + 3.5e-9) & (time < rise + 5.3e-9)] = 1.2
+    columns["xdut.integ"] = integ
+    records = stage.conversions(time, columns)
+    assert records[0]["cutoff_margin"] == pytest.approx(-0.3e-9, abs=0.02e-9)
+    assert records[0]["width"] == pytest.approx(1.8e-9, abs=0.02e-9)
