@@ -36,13 +36,15 @@ def inline(path):
         return handle.read().replace("$ROOT", ROOT)
 
 
+# rshunt: the operating point failed at VTC_TRIM = 12 without it, and 1 pA/V on
+# every node is far below the stage's leakage
 def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
     stop = PERIOD_NS * len(levels) + 7
     lines = [f"* held levels, VTC_TRIM {vtc_code}, DT_TRIM {dt_code}, RITC {int(ritc)}",
              f".include {header}", f".include {netlist}"]
     lines += [inline(path) for path in INCLUDES]
     lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
-              ".option method=gear reltol=1e-3 klu",
+              ".option method=gear reltol=1e-3 klu rshunt=1e12",
               input_source("vinp", levels, 1), input_source("vinn", levels, -1),
               f".tran 100p {stop}n",
               ".control", "set num_threads=1", "save " + " ".join(COLUMNS), "run",

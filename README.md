@@ -18,7 +18,43 @@ VINP/VINN -> bootstrap x2 -> cdac_half x2 -- top plates --+--> fia --> VOUTP/VOU
 CLK -> phase_gen            bias: IREF = (VREFP - VREFN)/R, VBN, VBP, VBNV (VTC_TRIM)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from one
+`signoff run signoff/gelresiduestage.toml` of commit 6261920 in a clean clone
+under `.ci/run` on 2026-12-20. The conversion bench at slow and the step bench
+were read again from that run's tables with the later window measurement of
+`gelres/stage.py`, which no longer drops a conversion whose integration runs
+past CLK fall. Rows that miss stand in `signoff/pending` with their reasons.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typical, conversion errors | 0 | 0 | | | met |
+| function, conversion errors | 0 | 0 | 16 | 4 | missed |
+| stage gain (own row) | 3.6 to 4.4 | 3.98 | 1.76 | 3.57 | missed |
+| cut-off before CLK fall (own row) | 0.5 ns or more | 1.07 ns | -0.49 ns | 2.17 ns | missed |
+| residue THD, RITC on | -55 dB | -43.96 dB | +12.09 dB | -44.15 dB | missed |
+| residue THD, RITC off (stretch) | -55 dB | -46.39 dB | | | missed |
+| RITC improvement | 6 dB or more | -2.43 dB | | | missed |
+| thd_mismatch, worst of 20 samples | -52 dB | | -10.46 dB | | missed |
+| threshold_error, worst of 20 samples | 25 mV | | not located | | missed |
+| power | 2 mW | 1.22 mW | | | met |
+| IREF loop phase margin | 60 degrees | 65.7 | 64.7 | 69.1 | met |
+| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 180 | 173 | 196 | met |
+| bottom plates to VCM at VTC start, code units (own row) | 0.1 % | 0.016 % | 0.004 % | 0.060 % | met |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| routed logic: setup, hold slack, violations | 0 ns, 0 ns, 0 | 0.054 ns, 0.073 ns, 0 | | | met |
+
+In that run the trim bench stopped at every corner on its second batch, whose
+operating point failed at VTC_TRIM = 12. Its decks now carry rshunt = 1e12,
+which let that operating point converge in a separate run, so dt_error and the
+committed codes have no figure here yet.
+
+The threshold bench could not place the thresholds at slow, because each lay
+more than 20 mV from its ideal, outside the three levels the bench gives it.
+At slow the cut-off comes after CLK fall, and the thresholds spread with
+Kvtc, so the codes and the THD fail there. The model, the drawn core and the
+datasheet are not built yet.
 
 ## Sign-off
 
@@ -57,4 +93,11 @@ procedure at every corner, which rewrites `trim/codes.csv`). CI runs `.ci/run`.
 | `doc/` | Design review table and design failures |
 | `tests/` | pytest for the measurement and trim code, the logic testbench, planted faults |
 
-CPU_TABLE
+## CPU
+
+One whole-stage conversion costs about 35 s of one thread (two conversions and
+the operating point took 77 s, and the 27-conversion bench about 16 minutes).
+That is more than twice the plan's 15 s, so one sign-off run takes about 90
+minutes on 8 cores, with the THD benches (66 conversions, about 40 minutes
+each) and the trim bench (about 55 conversions in four batches) the longest.
+CI_TIME
