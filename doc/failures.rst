@@ -163,6 +163,11 @@ Trim runner without the logic
    itself and fails on any "cannot open", "failed to load" or error line in
    the ngspice log.
 
+Trim batch without an operating point
+   At VTC_TRIM = 12 the operating point of the trim runner's deck failed
+   ("timestep too small"), so the trim bench stopped at every corner. With
+   rshunt = 1e12 (1 pA/V on every node) it converges.
+
 Whole-stage runs past 30 minutes
    The first conversion bench ran for over 30 minutes. Its 10 ps output step
    capped the time step, and reltol = 1e-4 with the sparse solver doubled

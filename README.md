@@ -50,8 +50,9 @@ operating point failed at VTC_TRIM = 12. Its decks now carry rshunt = 1e12,
 which let that operating point converge in a separate run, so dt_error and the
 committed codes have no figure here yet.
 
-The threshold bench could not place the thresholds at slow, because each lay
-more than 20 mV from its ideal, outside the three levels the bench gives it.
+The threshold bench could not place the thresholds at slow, because in every
+sample at least one lay more than 20 mV from its ideal, outside the three
+levels the bench gives it.
 At slow the cut-off comes after CLK fall, and the thresholds spread with
 Kvtc, so the codes and the THD fail there. The model, the drawn core and the
 datasheet are not built yet.
@@ -74,7 +75,8 @@ make stage    # whole stage at typical: codes, residues and THD
 make test     # measurement and trim tests, and the logic testbench
 ```
 
-Other targets: `make netlist` (xschem leaves to SPICE), `make rtl`, `make flow`
+The first command runs for about 55 minutes on one thread. Other targets:
+`make netlist` (xschem leaves to SPICE), `make rtl`, `make flow`
 (the conversion control through the stock flow) and `make trim` (the production
 procedure at every corner, which rewrites `trim/codes.csv`). CI runs `.ci/run`.
 
@@ -100,4 +102,6 @@ the operating point took 77 s, and the 27-conversion bench about 16 minutes).
 That is more than twice the plan's 15 s, so one sign-off run takes about 90
 minutes on 8 cores, with the THD benches (66 conversions, about 40 minutes
 each) and the trim bench (about 55 conversions in four batches) the longest.
-CI_TIME
+In the run above the spec check took 3900 s and the planted faults 939 s, so
+`.ci/run` took about 85 minutes on 8 cores, against the 30 minutes we aim at
+and within CI's 120-minute limit.
