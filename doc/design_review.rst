@@ -108,8 +108,9 @@ it costs, what we changed, and the bench or test that now covers it.
        row measured it.
      - Blocks function at slow and fast
      - The conversion bench fits the stage gain, and the row stage_gain
-       holds it to 3.6 to 4.4 at every corner. The FIA block bench gives
-       1.90 at slow, 3.99 at typical and 5.50 at fast. Setting VTC2's
+       holds it to 3.6 to 4.4 at every corner. The sign-off run of commit
+       6261920 (schematic) gave 3.98 at typical, 1.76 at slow and 3.57 at
+       fast. Setting VTC2's
        current from a replica of the FIA inverter, so that tnom follows
        C/gm, is not built yet.
      - conversion bench (row stage_gain), FIA block bench

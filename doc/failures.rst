@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what we changed. They are in the order
-we met them.
+we met them. Every figure here comes from the schematic, in the block or
+whole-stage bench runs (`signoff sim`, typical corner unless one is named)
+made while each fix was tried. CI does not repeat those runs.
 
 phase_gen
 ---------

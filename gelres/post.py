@@ -11,13 +11,12 @@ import numpy as np
 
 from . import conversion as judge
 from . import cubic, spectrum, thresholds
-from .stage import conversions, windows
+from .stage import WARM_UP, conversions, windows
 from .waveform import BenchDataError, crossings, load_table, sample
 
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
 THD_CYCLES = 31
 THD_SAMPLES = 64
-WARM_UP = 2
 
 
 def check_trim(folder):

@@ -8,7 +8,7 @@ import os
 import shutil
 import subprocess
 
-from .stage import conversions
+from .stage import WARM_UP, conversions
 from .waveform import BenchDataError, load_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +16,6 @@ COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.inte
 INCLUDES = ["spice/flash.spice", "spice/conversion_control.spice", "spice/gelresiduestage.spice",
             "benches/supplies.spice", "benches/harness.spice"]
 PERIOD_NS = 10
-WARM_UP = 2      # the stage's bias settles over its first conversions
 
 
 def input_source(name, levels, sign):

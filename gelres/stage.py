@@ -5,6 +5,7 @@ import numpy as np
 from .waveform import BenchDataError, crossings, sample
 
 HOLD_DELAY = 2e-9   # read the next stage's capacitors and D this long after CLK fall
+WARM_UP = 2         # the stage's bias settles over its first conversions
 
 
 def decode(bits):
