@@ -5,12 +5,30 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# Python packages in a project venv, first on PATH for the benches' posts and the tests
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay
 
-all: netlist rtl
+all: netlist rtl venv stdcell
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# the kit's standard-cell netlist, for decks run outside signoff
+stdcell: build/stdcell/sg13g2_stdcell.spice
+
+build/stdcell/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 netlist: $(NETLISTS)
 
@@ -24,21 +42,26 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-test: rtl
+test: netlist rtl venv
 	python3 -m pytest -q tests
 	$(MAKE) logic
 
 # whole stage at typical: the conversion bench lists each level's code and
 # residue, the THD bench gives the figure (about 40 minutes on one core)
-stage: netlist rtl
+stage: all
 	signoff sim signoff/gelresiduestage.toml conversion --corner typ
 	signoff sim signoff/gelresiduestage.toml thd --corner typ
 
 # production procedure at every corner at once, then the committed tables
-trim: netlist rtl
+trim: all
 	rm -rf build/trim && mkdir -p build/trim
 	TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim
 	python3 -m gelres.trimtable build/trim
+
+# bridge delays of the conversion control at every corner, rewrites spice/logic_delay.spice
+logic-delay: venv
+	signoff sim signoff/gelresiduestage.toml logic_delay --corner typ,slow,fast --out build/logic_delay
+	python3 -m gelres.logicdelay build/logic_delay/spec
 
 # Conversion control in Icarus
 

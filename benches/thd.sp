@@ -14,13 +14,13 @@
 
 .control
 set num_threads=1
-save CLK D0 D1 D2 nextp nextn srcp srcn
+save CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ
 run
 let trim_vtc = (@vvt0[dc] + 2*@vvt1[dc] + 4*@vvt2[dc] + 8*@vvt3[dc]) / @vddd[dc]
 let trim_dt = (@vdt0[dc] + 2*@vdt1[dc] + 4*@vdt2[dc] + 8*@vdt3[dc]) / @vddd[dc]
 print trim_vtc trim_dt
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt CLK D0 D1 D2 nextp nextn srcp srcn
+wrdata thd.txt CLK D0 D1 D2 nextp nextn srcp srcn xdut.integ
 .endc
 .end

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import conversion as judge
 from . import cubic, spectrum, thresholds
-from .stage import WARM_UP, conversions, windows
+from .stage import WARM_UP, conversions, window_drift, windows
 from .waveform import BenchDataError, crossings, load_table, sample
 
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
@@ -55,6 +55,14 @@ def classify(vin):
     raise BenchDataError(f"input {vin * 1e3:.1f} mV is none of the bench's levels")
 
 
+def print_drift(records):
+    """Window drift from the last warm-up conversion on, a figure of its own."""
+    try:
+        print(f"window_drift_pct = {100 * window_drift(records[WARM_UP - 1:]):.3f}")
+    except BenchDataError as error:
+        print(f"window drift not measured: {error}", file=sys.stderr)
+
+
 def report_conversion(folder):
     time, columns = load_table(os.path.join(folder, "conversion.txt"), STAGE_COLUMNS + ["xdut.integ"])
     check_trim(folder)
@@ -69,6 +77,7 @@ def report_conversion(folder):
 
     print(f"errors = {judge.count_errors(levels)}")
     print(f"stage_gain = {judge.stage_gain(levels):.4f}")
+    print_drift(conversions(time, columns))
 
     # each window figure is left out, and its row unmeasured, when it cannot be taken
     normal = [(level, record) for level, record in zip(levels, records) if level.kind != "overrange"]
@@ -84,14 +93,20 @@ def report_conversion(folder):
 
 
 def report_thd(folder, name="thd"):
-    time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS)
+    time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS + ["xdut.integ"])
     check_trim(folder)
     records = conversions(time, columns)
-    if len(records) < THD_SAMPLES:
+    if len(records) < THD_SAMPLES + WARM_UP:
         raise BenchDataError(f"{len(records)} conversions, {THD_SAMPLES} needed after the warm-up")
     residues = [record["vout"] for record in records[-THD_SAMPLES:]]
     print(f"thd_db = {spectrum.thd_db(residues, THD_CYCLES):.2f}")
+    print(f"h2_db = {spectrum.harmonic_db(residues, THD_CYCLES, 2):.2f}")
+    print(f"h3_db = {spectrum.harmonic_db(residues, THD_CYCLES, 3):.2f}")
+    spur_bin, spur_db = spectrum.largest_spur(residues, THD_CYCLES)
+    print(f"spur_bin = {spur_bin}")
+    print(f"spur_db = {spur_db:.2f}")
     print(f"residue_amplitude_mv = {500 * (max(residues) - min(residues)):.1f}")
+    print_drift(records)
 
 
 def report_steps(folder):
@@ -107,6 +122,7 @@ def report_steps(folder):
     amplitude = 0.5 * abs(fia_in[top] - fia_in[bottom]) * 0.04 / (0.5 * (vin[top] - vin[bottom]))
     print(f"thd_fit_db = {cubic.thd_db(coefficients, amplitude):.2f}")
     print(f"fia_gain = {coefficients[1]:.3f}")
+    print_drift(conversions(time, columns))
 
 
 def report_threshold(folder):

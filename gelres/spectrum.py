@@ -42,3 +42,27 @@ def thd_db(samples, cycles, highest=7):
     if distortion <= 0:
         return -400.0
     return 10 * math.log10(distortion / fundamental)
+
+
+def _power(samples, cycles):
+    samples = np.asarray(samples, dtype=float)
+    thd_db(samples, cycles)
+    return np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+
+
+def harmonic_db(samples, cycles, order):
+    """One harmonic against the fundamental, in dB."""
+    power = _power(samples, cycles)
+    index = harmonic_bins(len(samples), cycles, [order])[0]
+    if index in (0, cycles):
+        raise BenchDataError(f"harmonic {order} folds onto DC or the fundamental")
+    return 10 * math.log10(max(power[index], 1e-40) / power[cycles])
+
+
+def largest_spur(samples, cycles, highest=7):
+    """Bin and level in dB of the largest bin that is neither DC, the fundamental nor a harmonic."""
+    power = _power(samples, cycles)
+    taken = {0, cycles, *harmonic_bins(len(samples), cycles, range(2, highest + 1))}
+    others = [index for index in range(power.size) if index not in taken]
+    worst = max(others, key=lambda index: power[index])
+    return worst, 10 * math.log10(max(power[worst], 1e-40) / power[cycles])

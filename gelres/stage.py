@@ -58,3 +58,24 @@ def windows(records, key="width"):
     if missing:
         raise BenchDataError(f"no single integration window after CLK rise at {missing[0] * 1e9:.2f} ns")
     return [record[key] for record in records]
+
+
+def window_drift(records, tolerance=1e-4):
+    """Largest relative change of the integration window between the first and
+    the last record at one input, over every input that the record repeats. It
+    shows whether the stage started settled. Inputs count as the same within
+    tolerance volts."""
+    drifts = []
+    for index, first in enumerate(records):
+        if any(abs(first["vin"] - earlier["vin"]) < tolerance for earlier in records[:index]):
+            continue
+        repeats = [record for record in records[index + 1:] if abs(record["vin"] - first["vin"]) < tolerance]
+        if not repeats:
+            continue
+        for record in (first, repeats[-1]):
+            if "width" not in record:
+                raise BenchDataError(f"no integration window after CLK rise at {record['rise'] * 1e9:.2f} ns")
+        drifts.append(abs(repeats[-1]["width"] - first["width"]) / repeats[-1]["width"])
+    if not drifts:
+        raise BenchDataError("the record never repeats an input")
+    return max(drifts)

@@ -36,17 +36,57 @@ xlogic th0 th1 th2 th3 th4 th5 done CLK RST_N hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo
 xcutoff rp rn start crst RITC_EN DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3 vbn vbp integ VDDD VSS cutoff_clock
 xfia topp topn VOUTP VOUTN integ rstout resv VCM VDDA VSS fia
 
-* wire estimates
+* wire estimates, about 0.15 fF per um of minimum-width metal
+* signal path
 cw_topp topp VSS 20f
 cw_topn topn VSS 20f
+cw_gatep gatep VSS 10f
+cw_gaten gaten VSS 10f
 cw_tip tip VSS 5f
 cw_tin tin VSS 5f
+cw_th0 th0 VSS 4f
+cw_th1 th1 VSS 4f
+cw_th2 th2 VSS 4f
+cw_th3 th3 VSS 4f
+cw_th4 th4 VSS 4f
+cw_th5 th5 VSS 4f
 cw_rp rp VSS 5f
 cw_rn rn VSS 5f
 cw_integ integ VSS 10f
 cw_voutp VOUTP VSS 15f
 cw_voutn VOUTN VSS 15f
-cw_gatep gatep VSS 10f
-cw_gaten gaten VSS 10f
+
+* unit drive, across both CDAC halves
+cw_hi0 hi0 VSS 15f
+cw_hi1 hi1 VSS 15f
+cw_hi2 hi2 VSS 15f
+cw_hi3 hi3 VSS 15f
+cw_hi4 hi4 VSS 15f
+cw_hi5 hi5 VSS 15f
+cw_lo0 lo0 VSS 15f
+cw_lo1 lo1 VSS 15f
+cw_lo2 lo2 VSS 15f
+cw_lo3 lo3 VSS 15f
+cw_lo4 lo4 VSS 15f
+cw_lo5 lo5 VSS 15f
+
+* phases
+cw_topsw topsw VSS 10f
+cw_track track VSS 12f
+cw_vcma vcma VSS 10f
+cw_vcmb vcmb VSS 10f
+cw_vtcen vtcen VSS 8f
+cw_crst crst VSS 10f
+cw_done done VSS 8f
+cw_last last VSS 4f
+cw_rstout rstout VSS 10f
+cw_start start VSS 8f
+cw_resv resv VSS 8f
+
+* bias lines
+cw_vbn vbn VSS 15f
+cw_vbp vbp VSS 15f
+cw_vbnv vbnv VSS 10f
+cw_loop loop VSS 5f
 
 .ends gelresiduestage

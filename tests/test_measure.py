@@ -267,3 +267,51 @@ def test_cutoff_after_clock_fall_gives_negative_margin():
     records = stage.conversions(time, columns)
     assert records[0]["cutoff_margin"] == pytest.approx(-0.3e-9, abs=0.02e-9)
     assert records[0]["width"] == pytest.approx(1.8e-9, abs=0.02e-9)
+
+
+# Harmonics apart and the largest other bin
+
+def test_harmonics_apart():
+    samples = coherent([1.0, 2e-3, 1e-3])
+    assert spectrum.harmonic_db(samples, 31, 2) == pytest.approx(20 * math.log10(2e-3), abs=0.01)
+    assert spectrum.harmonic_db(samples, 31, 3) == pytest.approx(20 * math.log10(1e-3), abs=0.01)
+
+
+def test_largest_spur_skips_harmonics():
+    n = np.arange(64)
+    samples = coherent([1.0, 0.1, 0.1]) + 1e-3 * np.cos(np.pi * n) + 3e-3 * np.cos(2 * np.pi * 5 * n / 64)
+    spur_bin, level = spectrum.largest_spur(samples, 31)
+    assert spur_bin == 5
+    assert level == pytest.approx(20 * math.log10(3e-3), abs=0.01)
+
+
+def test_harmonics_reject_a_short_record():
+    with pytest.raises(BenchDataError):
+        spectrum.harmonic_db([1.0, 2.0, 3.0], 1, 2)
+
+
+# Window drift between repeated inputs
+
+def windows_at(pairs):
+    return [{"rise": 10e-9 * k, "vin": vin, "width": width} for k, (vin, width) in enumerate(pairs)]
+
+
+def test_window_drift_worst_repeat_either_order():
+    early = windows_at([(0.0, 1.000e-9), (0.1, 1.000e-9), (0.0, 1.001e-9), (0.1, 1.010e-9)])
+    late = windows_at([(0.1, 1.000e-9), (0.0, 1.000e-9), (0.1, 1.001e-9), (0.0, 1.010e-9)])
+    for records in (early, late):
+        assert stage.window_drift(records) == pytest.approx(0.01 / 1.01, rel=1e-6)
+
+
+def test_window_drift_uses_first_and_last_repeat():
+    records = windows_at([(0.0, 1.00e-9), (0.0, 1.05e-9), (0.0, 1.02e-9)])
+    assert stage.window_drift(records) == pytest.approx(0.02 / 1.02, rel=1e-6)
+
+
+def test_window_drift_needs_a_repeat_and_windows():
+    with pytest.raises(BenchDataError):
+        stage.window_drift(windows_at([(0.0, 1e-9), (0.1, 1e-9)]))
+    records = windows_at([(0.0, 1e-9), (0.0, 1e-9)])
+    del records[1]["width"]
+    with pytest.raises(BenchDataError):
+        stage.window_drift(records)

@@ -158,3 +158,15 @@ C {lab_pin.sym} 3620 720 0 0 {name=l90 lab=TRIM3}
 C {lab_pin.sym} 3660 750 0 1 {name=l91 lab=VBNV}
 C {lab_pin.sym} 3660 720 0 1 {name=l92 lab=VSS}
 T {bit switch, Vgs 0.7 V at the diode} 3600 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l93 lab=VBN}
+C {lab_pin.sym} 0 1230 0 1 {name=l94 lab=VSS}
+T {1 pF, holds VBN within a few mV when the chains switch} -40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1200 0 0 {name=CDP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l95 lab=VDDA}
+C {lab_pin.sym} 520 1230 0 1 {name=l96 lab=VBP}
+T {1 pF to the supply that VBP's diode hangs from} 480 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1170 0 1 {name=l97 lab=VBNV}
+C {lab_pin.sym} 1040 1230 0 1 {name=l98 lab=VSS}
+T {1 pF, VBNV jumped 35 mV when the VTCs started} 1000 1260 0 0 0.2 0.2 {}

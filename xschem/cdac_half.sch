@@ -39,7 +39,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=TOPSW}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VSS}
 T {wider side: ENB must fall fast} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=T_bot}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=T_enb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=VDDA}
@@ -119,19 +119,19 @@ C {lab_pin.sym} 3620 360 0 0 {name=l58 lab=VCMB}
 C {lab_pin.sym} 3660 330 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 3660 360 0 1 {name=l60 lab=VDDA}
 T {enable inverter, weak PMOS: the turn-off has its own inverter} 3600 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MB2 l=0.13u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MB2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l61 lab=B_enb}
 C {lab_pin.sym} -20 720 0 0 {name=l62 lab=VCMB}
 C {lab_pin.sym} 20 750 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 720 0 1 {name=l64 lab=VSS}
 T {wider side: ENB must fall fast} -40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MB3 l=0.13u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MB3 l=0.13u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l65 lab=B_bot}
 C {lab_pin.sym} 500 720 0 0 {name=l66 lab=B_enb}
 C {lab_pin.sym} 540 690 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 540 720 0 1 {name=l68 lab=VDDA}
 T {kicks the cap bottom to VDDA, fingered for less drain C} 480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MB4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MB4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l69 lab=B_bot}
 C {lab_pin.sym} 1020 720 0 0 {name=l70 lab=B_enb}
 C {lab_pin.sym} 1060 750 0 1 {name=l71 lab=VSS}
@@ -199,19 +199,19 @@ C {lab_pin.sym} 2580 1080 0 0 {name=l110 lab=VCMA}
 C {lab_pin.sym} 2620 1050 0 1 {name=l111 lab=VDDA}
 C {lab_pin.sym} 2620 1080 0 1 {name=l112 lab=VDDA}
 T {enable inverter, weak PMOS: the turn-off has its own inverter} 2560 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 1080 0 0 {name=MA2 l=0.13u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 1080 0 0 {name=MA2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 1050 0 1 {name=l113 lab=A_enb}
 C {lab_pin.sym} 3100 1080 0 0 {name=l114 lab=VCMA}
 C {lab_pin.sym} 3140 1110 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 3140 1080 0 1 {name=l116 lab=VSS}
 T {wider side: ENB must fall fast} 3080 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1080 0 0 {name=MA3 l=0.13u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1080 0 0 {name=MA3 l=0.13u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1110 0 1 {name=l117 lab=A_bot}
 C {lab_pin.sym} 3620 1080 0 0 {name=l118 lab=A_enb}
 C {lab_pin.sym} 3660 1050 0 1 {name=l119 lab=VDDA}
 C {lab_pin.sym} 3660 1080 0 1 {name=l120 lab=VDDA}
 T {kicks the cap bottom to VDDA, fingered for less drain C} 3600 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MA4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MA4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l121 lab=A_bot}
 C {lab_pin.sym} -20 1440 0 0 {name=l122 lab=A_enb}
 C {lab_pin.sym} 20 1470 0 1 {name=l123 lab=VSS}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 2060 2880 0 0 {name=l246 lab=HI0}
 C {lab_pin.sym} 2100 2910 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 2100 2880 0 1 {name=l248 lab=VSS}
 T {HI driver} 2040 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2880 0 0 {name=MHI0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2880 0 0 {name=MHI0 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 2910 0 1 {name=l249 lab=BOT0}
 C {lab_pin.sym} 2580 2880 0 0 {name=l250 lab=HIB0}
 C {lab_pin.sym} 2620 2850 0 1 {name=l251 lab=VREFP}
@@ -437,7 +437,7 @@ C {lab_pin.sym} -20 3240 0 0 {name=l262 lab=HI1}
 C {lab_pin.sym} 20 3270 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 20 3240 0 1 {name=l264 lab=VSS}
 T {HI driver} -40 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3240 0 0 {name=MHI1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3240 0 0 {name=MHI1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3270 0 1 {name=l265 lab=BOT1}
 C {lab_pin.sym} 500 3240 0 0 {name=l266 lab=HIB1}
 C {lab_pin.sym} 540 3210 0 1 {name=l267 lab=VREFP}
@@ -461,7 +461,7 @@ C {lab_pin.sym} 2060 3240 0 0 {name=l278 lab=HI2}
 C {lab_pin.sym} 2100 3270 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 2100 3240 0 1 {name=l280 lab=VSS}
 T {HI driver} 2040 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3240 0 0 {name=MHI2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3240 0 0 {name=MHI2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 3270 0 1 {name=l281 lab=BOT2}
 C {lab_pin.sym} 2580 3240 0 0 {name=l282 lab=HIB2}
 C {lab_pin.sym} 2620 3210 0 1 {name=l283 lab=VREFP}
@@ -485,7 +485,7 @@ C {lab_pin.sym} -20 3600 0 0 {name=l294 lab=HI3}
 C {lab_pin.sym} 20 3630 0 1 {name=l295 lab=VSS}
 C {lab_pin.sym} 20 3600 0 1 {name=l296 lab=VSS}
 T {HI driver} -40 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3600 0 0 {name=MHI3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3600 0 0 {name=MHI3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3630 0 1 {name=l297 lab=BOT3}
 C {lab_pin.sym} 500 3600 0 0 {name=l298 lab=HIB3}
 C {lab_pin.sym} 540 3570 0 1 {name=l299 lab=VREFP}
@@ -509,7 +509,7 @@ C {lab_pin.sym} 2060 3600 0 0 {name=l310 lab=HI4}
 C {lab_pin.sym} 2100 3630 0 1 {name=l311 lab=VSS}
 C {lab_pin.sym} 2100 3600 0 1 {name=l312 lab=VSS}
 T {HI driver} 2040 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3600 0 0 {name=MHI4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3600 0 0 {name=MHI4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 3630 0 1 {name=l313 lab=BOT4}
 C {lab_pin.sym} 2580 3600 0 0 {name=l314 lab=HIB4}
 C {lab_pin.sym} 2620 3570 0 1 {name=l315 lab=VREFP}
@@ -533,7 +533,7 @@ C {lab_pin.sym} -20 3960 0 0 {name=l326 lab=HI5}
 C {lab_pin.sym} 20 3990 0 1 {name=l327 lab=VSS}
 C {lab_pin.sym} 20 3960 0 1 {name=l328 lab=VSS}
 T {HI driver} -40 4020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3960 0 0 {name=MHI5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3960 0 0 {name=MHI5 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3990 0 1 {name=l329 lab=BOT5}
 C {lab_pin.sym} 500 3960 0 0 {name=l330 lab=HIB5}
 C {lab_pin.sym} 540 3930 0 1 {name=l331 lab=VREFP}

@@ -1,5 +1,5 @@
 * cdac_half block bench: sampling, bottom plates to VCM, and the residue for three codes
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -27,6 +27,15 @@ vvcma vcma 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcma - 25p} 0 {t_vcma + 25p} {vdd
 vvcmb vcmb 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcmb - 25p} 0 {t_vcmb + 25p} {vdd} 8.8n {vdd} 8.85n 0)
 vdone done 0 pwl(0 0 8.85n 0 8.9n {vdd})
 
+* unit lines from the logic's gated AND2 and output buffer, as in the stage, and the
+* dummy unit that tells the phase generator when the drive is complete
+xdand dgate done vdda vdda vss sg13g2_and2_1
+xdbuf dline dgate vdda vss sg13g2_buf_4
+xrand rgate done vdda vdda vss sg13g2_and2_1
+xrbuf rline rgate vdda vss sg13g2_buf_4
+xready rline ready vrefp vcm vdda vdda vss drive_ready
+cready ready vss 5f
+
 * Vin 400 mV, code 3, full-scale step on the bottom plates
 vsp0 srcp0 0 0.8
 vsn0 srcn0 0 0.4
@@ -34,8 +43,8 @@ rsp0 srcp0 vinp0 25
 rsn0 srcn0 vinn0 25
 xbp0 vinp0 gp0 track vdda vss bootstrap
 xbn0 vinn0 gn0 track vdda vss bootstrap
-xcp0 vinp0 gp0 topp0 topsw vcma vcmb done done done done done done vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
-xcn0 vinn0 gn0 topn0 topsw vcma vcmb vss vss vss vss vss vss done done done done done done vrefp vrefn vcm vdda vss cdac_half
+xcp0 vinp0 gp0 topp0 topsw vcma vcmb dline dline dline dline dline dline vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xcn0 vinn0 gn0 topn0 topsw vcma vcmb vss vss vss vss vss vss dline dline dline dline dline dline vrefp vrefn vcm vdda vss cdac_half
 xlp0 topp0 vss cap_cmim w=6.3u l=6.3u m=1
 xln0 topn0 vss cap_cmim w=6.3u l=6.3u m=1
 
@@ -46,8 +55,8 @@ rsp1 srcp1 vinp1 25
 rsn1 srcn1 vinn1 25
 xbp1 vinp1 gp1 track vdda vss bootstrap
 xbn1 vinn1 gn1 track vdda vss bootstrap
-xcp1 vinp1 gp1 topp1 topsw vcma vcmb done done done vss vss vss vss vss vss done done done vrefp vrefn vcm vdda vss cdac_half
-xcn1 vinn1 gn1 topn1 topsw vcma vcmb vss vss vss done done done done done done vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xcp1 vinp1 gp1 topp1 topsw vcma vcmb dline dline dline vss vss vss vss vss vss dline dline dline vrefp vrefn vcm vdda vss cdac_half
+xcn1 vinn1 gn1 topn1 topsw vcma vcmb vss vss vss dline dline dline dline dline dline vss vss vss vrefp vrefn vcm vdda vss cdac_half
 xlp1 topp1 vss cap_cmim w=6.3u l=6.3u m=1
 xln1 topn1 vss cap_cmim w=6.3u l=6.3u m=1
 
@@ -58,12 +67,12 @@ rsp2 srcp2 vinp2 25
 rsn2 srcn2 vinn2 25
 xbp2 vinp2 gp2 track vdda vss bootstrap
 xbn2 vinn2 gn2 track vdda vss bootstrap
-xcp2 vinp2 gp2 topp2 topsw vcma vcmb done vss vss vss vss vss vss done done done done done vrefp vrefn vcm vdda vss cdac_half
-xcn2 vinn2 gn2 topn2 topsw vcma vcmb vss done done done done done done vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xcp2 vinp2 gp2 topp2 topsw vcma vcmb dline vss vss vss vss vss vss dline dline dline dline dline vrefp vrefn vcm vdda vss cdac_half
+xcn2 vinn2 gn2 topn2 topsw vcma vcmb vss dline dline dline dline dline dline vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
 xlp2 topp2 vss cap_cmim w=6.3u l=6.3u m=1
 xln2 topn2 vss cap_cmim w=6.3u l=6.3u m=1
 
-.save v(vdda) v(vcm) v(topp0) v(topn0) v(topp1) v(topn1) v(topp2) v(topn2) v(vinp0) v(vinn0) v(deadline)
+.save v(ready) v(done) v(vdda) v(vcm) v(topp0) v(topn0) v(topp1) v(topn1) v(topp2) v(topn2) v(vinp0) v(vinn0) v(deadline)
 .save v(xcp0.bot0) v(xcp0.bot6) v(xcn0.bot0) v(xcn0.bot6)
 .save v(xcp0.t_top) v(xcp0.t_pg) v(xcp0.topg) v(xcp0.b_top) v(xcp0.b_pg) v(xcp0.vcmbg) v(xcp0.a_top) v(xcp0.a_pg) v(xcp0.vcmag)
 .save v(xcn0.t_top) v(xcn0.t_pg) v(xcn0.topg) v(xcn0.b_top) v(xcn0.b_pg) v(xcn0.vcmbg) v(xcn0.a_top) v(xcn0.a_pg) v(xcn0.vcmag)
@@ -280,6 +289,15 @@ echo "offset_mv = $&offset_mv"
 echo "fit_error_mv = $&fit_error_mv"
 echo "start_error_mv = $&start_error_mv"
 echo "cm_top_mv = $&cm_top_mv"
+* drive complete: the full-scale residue within 0.5 mV of its final value, against RDY
+let settle_error = abs(v(topp0) - v(topn0) - y[0])
+meas tran t_settled when settle_error=0.5m fall=last from=8.85n to=10.15n
+meas tran t_ready when v(ready)=0.6 rise=1 from=8.85n
+meas tran t_done when v(done)=0.6 rise=1
+let ready_margin_ps = (t_ready - t_settled) * 1e12
+let done_to_ready_ns = (t_ready - t_done) * 1e9
+echo "ready_margin_ps = $&ready_margin_ps"
+echo "done_to_ready_ns = $&done_to_ready_ns"
 let residue_0_mv = y[0] * 1e3
 let residue_1_mv = y[1] * 1e3
 let residue_2_mv = y[2] * 1e3
