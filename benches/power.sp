@@ -6,6 +6,7 @@
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/trim/codes.spice
+.include $ROOT/spice/logic_power.spice
 .param ritc=1
 
 .option method=gear reltol=1e-3 klu
@@ -18,6 +19,10 @@ vinn srcn 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.45000 16n 0.45000 16.05n 0.75000 26n 0.75000
 + 26.05n 0.55000 36n 0.55000 36.05n 0.65000 46n 0.65000 46.05n 0.50000 56n 0.50000
 + 56.05n 0.70000 66n 0.70000 66.05n 0.57500 76n 0.57500 76.05n 0.62500 )
+
+* d_cosim draws nothing, so the synthesised logic's power comes from the flow's report
+vlogic logic_power_node 0 {logic_power}
+rlogic logic_power_node 0 1meg
 
 .tran 100p 95n
 
@@ -42,7 +47,8 @@ let vdda_mw = vdda_w * 1e3
 let vddd_mw = vddd_w * 1e3
 let refs_mw = refs_w * 1e3
 let bias_mw = bias_w * 1e3
-let power_mw = vdda_mw + vddd_mw + refs_mw + bias_mw
-print vdda_mw vddd_mw refs_mw bias_mw power_mw
+let logic_mw = @vlogic[dc] * 1e3
+let power_mw = vdda_mw + vddd_mw + refs_mw + bias_mw + logic_mw
+print vdda_mw vddd_mw refs_mw bias_mw logic_mw power_mw
 .endc
 .end

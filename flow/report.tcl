@@ -6,10 +6,12 @@ set corners {
     fast sg13g2_stdcell_fast_1p32V_m40C.lib
 }
 
-define_corners {*}[dict keys $corners]
+# typical Liberty for the power figure only
+define_corners {*}[dict keys $corners] typ
 dict for {corner lib} $corners {
     read_liberty -corner $corner $platform/lib/$lib
 }
+read_liberty -corner typ $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_spef $::env(RESULTS_DIR)/6_final.spef
 read_sdc $::env(SDC_FILE)
@@ -39,6 +41,22 @@ foreach {figure inputs} {done_path done th_path th[*]} {
 }
 puts [format "setup_slack_ns = %.3f" $setup_worst]
 puts [format "hold_slack_ns = %.3f" $hold_worst]
+
+# Power at 100 MS/s, typical Liberty
+# Each flash bit and DONE toggle at most twice a conversion, so we take an activity of 0.5.
+set_power_activity -input -activity 0.5
+with_output_to_variable power_report { report_power -corner typ }
+puts $power_report
+if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $power_report -> total_w]} {
+    error "no total in the power report"
+}
+set logic_mw [expr {$total_w * 1e3}]
+puts [format "logic_power_mw = %.4f" $logic_mw]
+set committed [read [open $::env(LOGIC_POWER_FILE)]]
+if {![regexp {logic_power=([0-9.eE+-]+)m} $committed -> table_mw]} {
+    error "no logic_power in $::env(LOGIC_POWER_FILE)"
+}
+puts [format "logic_power_table_error_pct = %.2f" [expr {abs($logic_mw - $table_mw) / $logic_mw * 100}]]
 
 # Violations
 set routing [llength [regexp -all -inline -line {^\s*violation type:} \

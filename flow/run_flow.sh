@@ -36,6 +36,7 @@ results=$work/results/$platform/$design/base
 reports=$work/reports/$platform/$design/base
 logs=$work/logs/$platform/$design/base
 RESULTS_DIR=$results REPORTS_DIR=$reports LOG_DIR=$logs SDC_FILE="$root/flow/constraint.sdc" \
+LOGIC_POWER_FILE="$root/spice/logic_power.spice" \
 PLATFORM_DIR="$FLOW_HOME/platforms/$platform" \
     openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
     tail -n 40 "$work/report.log" >&2

@@ -63,8 +63,8 @@ def print_drift(records):
         print(f"window drift not measured: {error}", file=sys.stderr)
 
 
-def report_conversion(folder):
-    time, columns = load_table(os.path.join(folder, "conversion.txt"), STAGE_COLUMNS + ["xdut.integ"])
+def report_conversion(folder, name="conversion"):
+    time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS + ["xdut.integ"])
     check_trim(folder)
     records = conversions(time, columns)[WARM_UP:]
     levels = [judge.Level(r["vin"], classify(r["vin"]), r["code"], r["vout"]) for r in records]
@@ -76,6 +76,8 @@ def report_conversion(folder):
               f"residue {level.vout * 1e3:+7.1f} mV  window {window}  {faults}")
 
     print(f"errors = {judge.count_errors(levels)}")
+    if name == "codes":
+        return
     print(f"stage_gain = {judge.stage_gain(levels):.4f}")
     print_drift(conversions(time, columns))
 
@@ -150,7 +152,7 @@ def report_threshold(folder):
     print(f"error_mv = {thresholds.worst_error(located) * 1e3:.2f}")
 
 
-REPORTS = {"conversion": report_conversion, "thd": report_thd, "thd_off": lambda folder: report_thd(folder, "thd_off"), "steps": report_steps,
+REPORTS = {"conversion": report_conversion, "codes": lambda folder: report_conversion(folder, "codes"), "thd": report_thd, "thd_off": lambda folder: report_thd(folder, "thd_off"), "steps": report_steps,
            "power": check_trim, "threshold": report_threshold}
 
 

@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.integ"]
 INCLUDES = ["spice/flash.spice", "spice/conversion_control.spice", "spice/gelresiduestage.spice",
             "benches/supplies.spice", "benches/harness.spice"]
+STANDARD_CELLS = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 PERIOD_NS = 10
 
 
@@ -39,8 +40,9 @@ def inline(path):
 # every node is far below the stage's leakage
 def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
     stop = PERIOD_NS * len(levels) + 7
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), *STANDARD_CELLS)
     lines = [f"* held levels, VTC_TRIM {vtc_code}, DT_TRIM {dt_code}, RITC {int(ritc)}",
-             f".include {header}", f".include {netlist}"]
+             f".include {header}", f".include {netlist}", f".include {cells}"]
     lines += [inline(path) for path in INCLUDES]
     lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
               ".option method=gear reltol=1e-3 klu rshunt=1e12",
@@ -67,25 +69,42 @@ def check_log(path, name):
                 raise BenchDataError(f"{name}: {line.strip()}")
 
 
-def run_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist, minutes=40):
-    """Simulate the warm-up at 0 V and then the levels. Returns one record a level."""
+def start_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist):
+    """Write the deck of a warm-up at 0 V and then the levels, and start ngspice on it."""
     spiceinit(folder)
-    table = f"{name}.txt"
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck([0.0] * WARM_UP + list(levels), vtc_code, dt_code, ritc, header, netlist, table))
+        handle.write(deck([0.0] * WARM_UP + list(levels), vtc_code, dt_code, ritc, header, netlist, f"{name}.txt"))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=60 * minutes)
-        except subprocess.TimeoutExpired as error:
-            raise BenchDataError(f"{name}: ngspice ran past {minutes} minutes") from error
-    if done.returncode != 0:
-        raise BenchDataError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
+    log = open(os.path.join(folder, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env=environment)
+    return process, log
+
+
+def finish_batch(folder, name, levels, started):
+    """Wait for a batch and return one record a level."""
+    process, log = started
+    code = process.wait()
+    log.close()
+    if code != 0:
+        raise BenchDataError(f"{name}: ngspice exited with {code}, see {name}.log")
     check_log(os.path.join(folder, f"{name}.log"), name)
-    time, columns = load_table(os.path.join(folder, table), COLUMNS)
+    time, columns = load_table(os.path.join(folder, f"{name}.txt"), COLUMNS)
     records = conversions(time, columns)[WARM_UP:]
     if len(records) != len(levels):
         raise BenchDataError(f"{name}: {len(records)} conversions for {len(levels)} levels")
     return records
+
+
+def run_batches(folder, names, batches, header, netlist):
+    """Run independent batches side by side, one ngspice thread each."""
+    started = [start_batch(folder, name, *batch, header, netlist) for name, batch in zip(names, batches)]
+    try:
+        return [finish_batch(folder, name, batch[0], run) for name, batch, run in zip(names, batches, started)]
+    finally:
+        for process, log in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()

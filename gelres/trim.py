@@ -2,10 +2,11 @@
 
 A tester holds DC levels at the stage input and reads each conversion's
 stage code and residue code from an ideal 10-bit backend over +/-400 mV.
-From at most 48 levels we place the +/-150 mV thresholds (VTC_TRIM), fit
-the compression with RITC off, measure the RITC term at DT_TRIM = 8, and
-take the DT_TRIM whose RITC term cancels the third harmonic of the
-80 mVpp test sine.
+From at most 30 levels in three independent batches we place the +/-150 mV
+thresholds at two VTC_TRIM codes, fit the compression with RITC off, and
+measure the RITC term at mid codes. VTC_TRIM brings the thresholds to
+their places, and DT_TRIM is the code whose RITC term cancels the third
+harmonic of the 80 mVpp test sine.
 """
 
 import math
@@ -20,9 +21,10 @@ TEST_AMPLITUDE = 0.04
 MID_CODE = 8
 PROBE_STEP = 4
 DT_STEP = 1.08
-THRESHOLD_OFFSETS = (-0.020, -0.012, -0.004, 0.004, 0.012, 0.020)
-COMPRESSION_LEVELS = tuple(0.01 * k for k in range(-4, 5))
-LEVEL_BUDGET = 48
+THRESHOLD_OFFSETS = (-0.015, -0.005, 0.005, 0.015)
+PROBE_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+COMPRESSION_LEVELS = (-0.04, -0.024, -0.008, 0.008, 0.024, 0.04)
+LEVEL_BUDGET = 30
 
 
 def residue_code(vout):
@@ -35,8 +37,8 @@ def residue_voltage(code):
     return (code + 0.5) * BACKEND_SPAN / 2**BACKEND_BITS - BACKEND_SPAN / 2
 
 
-def threshold_levels():
-    return [sign * 0.15 + offset for sign in (-1, 1) for offset in THRESHOLD_OFFSETS]
+def threshold_levels(offsets=THRESHOLD_OFFSETS):
+    return [sign * 0.15 + offset for sign in (-1, 1) for offset in offsets]
 
 
 def locate_step(inputs, codes, upper):
@@ -61,16 +63,22 @@ def threshold_span(inputs, codes):
     return (high - low) / 0.3
 
 
-def probe_code(span_mid):
-    """Second VTC_TRIM code, on the side that moves the span towards 1."""
-    return MID_CODE + PROBE_STEP if span_mid > 1 else MID_CODE - PROBE_STEP
+def probe_code():
+    """Second VTC_TRIM code. It is fixed, so that its batch needs no result of another."""
+    return MID_CODE + PROBE_STEP
+
+
+def vtc_slope(span_mid, span_probe):
+    """Change of the log span per VTC_TRIM code."""
+    slope = (math.log(span_probe) - math.log(span_mid)) / (probe_code() - MID_CODE)
+    if slope == 0:
+        raise BenchDataError("VTC_TRIM does not move the thresholds")
+    return slope
 
 
 def vtc_code(span_mid, span_probe):
     """VTC_TRIM that brings the span to 1, from spans at the mid and probe codes."""
-    slope = (math.log(span_probe) - math.log(span_mid)) / (probe_code(span_mid) - MID_CODE)
-    if slope == 0:
-        raise BenchDataError("VTC_TRIM does not move the thresholds")
+    slope = vtc_slope(span_mid, span_probe)
     return int(np.clip(round(MID_CODE - math.log(span_mid) / slope), 0, 15))
 
 
@@ -114,37 +122,40 @@ def optimum_ratio(a3, b_mid):
 
 
 def procedure(measure):
-    """Run the procedure on measure(levels, vtc_code, dt_code, ritc) -> list of
-    (stage code, residue code). Returns the codes and what they rest on."""
+    """Run the procedure on measure(batches) -> one list of (stage code, residue code)
+    for each batch, a batch being (levels, vtc_code, dt_code, ritc). The batches
+    are independent, so a tester or a bench may run them side by side. Returns
+    the codes and what they rest on."""
     ramp = threshold_levels()
-    count = 0
+    probe_ramp = threshold_levels(PROBE_OFFSETS)
+    compression = list(COMPRESSION_LEVELS)
+    batches = [(ramp + compression, MID_CODE, MID_CODE, False),
+               (probe_ramp, probe_code(), MID_CODE, False),
+               (compression, MID_CODE, MID_CODE, True)]
+    count = sum(len(batch[0]) for batch in batches)
+    if count > LEVEL_BUDGET:
+        raise BenchDataError(f"{count} levels, more than {LEVEL_BUDGET}")
+    results = measure(batches)
+    if len(results) != len(batches) or any(len(r) != len(b[0]) for r, b in zip(results, batches)):
+        raise BenchDataError("one result is needed for each level")
+    codes = [[r[0] for r in result] for result in results]
+    vouts = [[residue_voltage(r[1]) for r in result] for result in results]
 
-    def read(levels, vtc, dt, ritc):
-        nonlocal count
-        count += len(levels)
-        if count > LEVEL_BUDGET:
-            raise BenchDataError(f"more than {LEVEL_BUDGET} levels")
-        results = measure(levels, vtc, dt, ritc)
-        if len(results) != len(levels):
-            raise BenchDataError("one result is needed for each level")
-        return [r[0] for r in results], [residue_voltage(r[1]) for r in results]
-
-    codes_mid, vouts_off = read(ramp + list(COMPRESSION_LEVELS), MID_CODE, MID_CODE, False)
-    span_mid = threshold_span(ramp, codes_mid[:len(ramp)])
-    codes_probe, _ = read(ramp, probe_code(span_mid), MID_CODE, False)
-    span_probe = threshold_span(ramp, codes_probe)
+    span_mid = threshold_span(ramp, codes[0][:len(ramp)])
+    span_probe = threshold_span(probe_ramp, codes[1])
     vtc = vtc_code(span_mid, span_probe)
 
-    stage_codes = codes_mid[len(ramp):]
-    if any(code != 0 for code in stage_codes):
+    if any(code != 0 for code in codes[0][len(ramp):] + codes[2]):
         raise BenchDataError("a compression level left code 0")
-    gain, a3 = fit_compression(COMPRESSION_LEVELS, vouts_off[len(ramp):])
+    vouts_off = vouts[0][len(ramp):]
+    gain, a3 = fit_compression(compression, vouts_off)
+    b_mid = fit_ritc(compression, vouts[2], vouts_off, gain)
 
-    codes_on, vouts_on = read(list(COMPRESSION_LEVELS), vtc, MID_CODE, True)
-    if any(code != 0 for code in codes_on):
-        raise BenchDataError("a RITC level left code 0")
-    b_mid = fit_ritc(COMPRESSION_LEVELS, vouts_on, vouts_off[len(ramp):], gain)
+    # The RITC term follows Kvtc, and with the delay cells untrimmed the span goes as 1/Kvtc,
+    # so moving VTC_TRIM from mid scales b by the inverse of the span's change.
+    b_chosen = b_mid * math.exp(-vtc_slope(span_mid, span_probe) * (vtc - MID_CODE))
 
-    return {"vtc_code": vtc, "dt_code": dt_code(a3, b_mid), "gain": gain, "a3": a3, "b_mid": b_mid,
-            "span_mid": span_mid, "span_probe": span_probe, "levels": count,
+    # dt_target_ratio: the dt that nulls the third harmonic, as a multiple of dt at mid codes
+    return {"vtc_code": vtc, "dt_code": dt_code(a3, b_chosen), "gain": gain, "a3": a3, "b_mid": b_mid,
+            "b_chosen": b_chosen, "span_mid": span_mid, "span_probe": span_probe, "levels": count,
             "dt_target_ratio": optimum_ratio(a3, b_mid)}

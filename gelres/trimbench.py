@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from . import trim
-from .runner import run_batch
+from .runner import run_batches
 from .stage import windows
 from .waveform import BenchDataError
 
@@ -30,13 +30,14 @@ def committed_codes(corner, path=TABLE):
     raise BenchDataError(f"{path} has no row for corner {corner}")
 
 
-def dt_at_full_residue(records, levels):
-    """dt at abs(Vres) = 50 mV from the windows at the outermost levels and at 0."""
+def dt_at_full_residue(records, levels, reference):
+    """dt at abs(Vres) = 50 mV from the windows at the outermost levels, against
+    the window with RITC off (reference), which no level changes."""
     width = {round(level, 4): value for level, value in zip(levels, windows(records))}
     edge = max(levels)
-    if round(-edge, 4) not in width or 0.0 not in width:
-        raise BenchDataError("dt needs the levels -x, 0 and +x")
-    added = 0.5 * (width[round(edge, 4)] + width[round(-edge, 4)]) - width[0.0]
+    if round(-edge, 4) not in width or edge <= 0:
+        raise BenchDataError("dt needs the levels -x and +x")
+    added = 0.5 * (width[round(edge, 4)] + width[round(-edge, 4)]) - reference
     return added * FULL_RESIDUE / edge
 
 
@@ -45,24 +46,29 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    batches = []
+    measured = {}
 
-    def measure(levels, vtc, dt, ritc):
-        name = f"batch{len(batches)}"
-        records = run_batch(folder, name, levels, vtc, dt, ritc, header, netlist)
-        batches.append((levels, vtc, dt, ritc, records))
-        return [(r["code"], trim.residue_code(r["vout"])) for r in records]
+    def measure(batches):
+        names = [f"batch{index}" for index in range(len(batches))]
+        runs = run_batches(folder, names, batches, header, netlist)
+        for batch, records in zip(batches, runs):
+            measured[batch[1:]] = (batch[0], records)
+        return [[(r["code"], trim.residue_code(r["vout"])) for r in records] for records in runs]
 
     result = trim.procedure(measure)
-    levels, _, _, _, records = batches[-1]
-    dt_mid = dt_at_full_residue(records, levels)
+    _, records_off = measured[(trim.MID_CODE, trim.MID_CODE, False)]
+    reference = float(np.mean(windows(records_off)))
+    levels, records = measured[(trim.MID_CODE, trim.MID_CODE, True)]
+    dt_mid = dt_at_full_residue(records, levels, reference)
     target = dt_mid * result["dt_target_ratio"]
 
-    chosen_levels = [-0.04, 0.0, 0.04]
-    chosen = run_batch(folder, "chosen", chosen_levels, result["vtc_code"], result["dt_code"], True, header, netlist)
-    dt_chosen = dt_at_full_residue(chosen, chosen_levels)
+    chosen_levels = [-0.04, 0.04]
+    chosen, = run_batches(folder, ["chosen"], [(chosen_levels, result["vtc_code"], result["dt_code"], True)],
+                          header, netlist)
+    dt_chosen = dt_at_full_residue(chosen, chosen_levels, reference)
+    print(f"window_off_ns = {reference * 1e9:.4f}")
 
-    for key in ("span_mid", "span_probe", "gain", "a3", "b_mid", "dt_target_ratio"):
+    for key in ("span_mid", "span_probe", "gain", "a3", "b_mid", "b_chosen", "dt_target_ratio"):
         print(f"procedure {key}: {result[key]:.5g}")
     print(f"vtc_trim = {result['vtc_code']}")
     print(f"dt_trim = {result['dt_code']}")
