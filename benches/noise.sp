@@ -1,4 +1,4 @@
-* Input-referred noise of the stage, an estimate from .noise of the FIA plus the CDAC's kT/C
+* Input-referred noise of the stage, an estimate from .noise of the FIA plus the kT/C terms
 
 * supplies, references and phases held at the start of integration
 vdda vdda 0 {vdd}
@@ -72,11 +72,16 @@ let a = cdac / (cdac + cin_fia + cvtc + cwire)
 let fia_top_v = $sigma_value / (gm * 1e-9)
 let fia_uvrms = fia_top_v / a * 1e6
 let ktc_uvrms = sqrt(2 * boltz * kelvin / cdac) * 1e6
-let noise_uvrms = sqrt(fia_uvrms^2 + ktc_uvrms^2)
+
+* output reset and the next stage's sampling, each kT/C of the 240 fF load, over the stage gain of 4
+let cnext = 240e-15
+let reset_uvrms = sqrt(2 * boltz * kelvin / cnext) / 4 * 1e6
+let next_uvrms = sqrt(2 * boltz * kelvin / cnext) / 4 * 1e6
+let noise_uvrms = sqrt(fia_uvrms^2 + ktc_uvrms^2 + reset_uvrms^2 + next_uvrms^2)
 let cdac_ff = cdac * 1e15
 let cin_fia_ff = cin_fia * 1e15
 let gm_ms = gm * 1e3
-print cdac_ff cin_fia_ff a gm_ms fia_uvrms ktc_uvrms noise_uvrms
+print cdac_ff cin_fia_ff a gm_ms fia_uvrms ktc_uvrms reset_uvrms next_uvrms noise_uvrms
 .endc
 
 .end

@@ -315,3 +315,94 @@ def test_window_drift_needs_a_repeat_and_windows():
     del records[1]["width"]
     with pytest.raises(BenchDataError):
         stage.window_drift(records)
+
+
+# Whole-stage reports on synthetic tables
+
+def stage_table(folder, name, codes, residues, inputs, starts, widths, fia_in=None, step=20e-12):
+    """A whole-stage table with INTEG high from start to start + width after each CLK rise."""
+    from gelres.trimbench import committed_codes
+    time = np.arange(0, 10e-9 * len(codes) + 8e-9, step)
+    phase = (time - 5e-9) % 10e-9
+    clk = np.where((time >= 5e-9) & (phase < 5e-9), 1.2, 0.0)
+    index = np.clip(((time - 10e-9) // 10e-9).astype(int), 0, len(codes) - 1)
+    started = time >= 10e-9
+    bits = [np.where(started, (np.array(codes) & 7)[index] >> bit & 1, 0) * 1.2 for bit in range(3)]
+    vout = np.where(started, np.array(residues)[index], 0.0)
+    entry = np.clip(((time + 4e-9) // 10e-9).astype(int), 0, len(inputs) - 1)
+    vin = np.array(inputs)[entry]
+    integ = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for k, (start, width) in enumerate(zip(starts, widths)):
+        rise = 5e-9 + 10e-9 * k
+        integ[(time >= rise + start) & (time < rise + start + width)] = 1.2
+        if fia_in is not None:
+            # the top plates hold the FIA input until START and lose half of it soon after
+            held[(time >= rise) & (time < rise + start + 0.1e-9)] = fia_in[k]
+            held[(time >= rise + start + 0.1e-9) & (time < rise + 10e-9)] = 0.5 * fia_in[k]
+    header = ["time", "clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn", "xdut.integ"]
+    columns = [time, clk, *bits, 0.6 + vout / 2, 0.6 - vout / 2, 0.6 + vin / 2, 0.6 - vin / 2, integ]
+    if fia_in is not None:
+        header.append("fia_in")
+        columns.append(held)
+    write_table(folder / f"{name}.txt", header, zip(*columns))
+    vtc, dt = committed_codes("typ")
+    (folder / "run.log").write_text(f"trim_vtc = {vtc}.0\ntrim_dt = {dt}.0\n")
+
+
+def figures(text):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in text.splitlines()
+            if " = " in line and not line.startswith("level")}
+
+
+@pytest.mark.parametrize("ends", [(1.0e-9, 0.6e-9), (0.6e-9, 1.0e-9)])
+def test_conversion_report_takes_the_worst_cutoff(tmp_path, monkeypatch, capsys, ends):
+    from gelres import post
+    codes, inputs = [0, 0, 1, -1, 1], [0.0, 0.0, 0.1, -0.1, 0.1]
+    widths = [1.0e-9, 1.0e-9, 5e-9 - 2e-9 - ends[0], 5e-9 - 2e-9 - ends[1], 1.0e-9]
+    stage_table(tmp_path, "conversion", codes, [0.0] * 5, inputs, [2e-9] * 5, widths)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    assert post.main(["post", "conversion"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["errors"] == 0
+    assert out["cutoff_margin_ns"] == pytest.approx(0.6, abs=0.03)
+
+
+def thd_case(tmp_path, warm_up_residue):
+    n = np.arange(66)
+    phase = 2 * np.pi * 31 * (n - 2) / 64
+    residues = 0.16 * np.cos(phase) + 0.16e-3 * np.cos(3 * phase)
+    residues[:2] = warm_up_residue
+    inputs = 0.04 * np.cos(phase)
+    stage_table(tmp_path, "thd", [0] * 66, residues, inputs, [2.01e-9] * 66, [1e-9] * 66)
+
+
+@pytest.mark.parametrize("warm_up_residue", [0.0, 0.3])
+def test_thd_report_on_a_known_sine(tmp_path, monkeypatch, capsys, warm_up_residue):
+    from gelres import post
+    thd_case(tmp_path, warm_up_residue)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    assert post.main(["post", "thd"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["thd_db"] == pytest.approx(-60.0, abs=0.1)
+    assert out["h3_db"] == pytest.approx(-60.0, abs=0.1)
+    assert out["h2_db"] < -100
+    assert out["residue_amplitude_mv"] == pytest.approx(160.0, abs=1.0)
+    assert out["window_drift_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_steps_report_reads_the_fia_input_before_start(tmp_path, monkeypatch, capsys):
+    from gelres import cubic, post
+    inputs = [0.0, 0.0, -0.04, 0.04, -0.03, 0.03, -0.02, 0.02, -0.01, 0.01, 0.0]
+    fia_in = [0.8 * vin for vin in inputs]
+    gain, a3 = 5.0, -40.0
+    residues = [gain * (x + a3 * x**3) for x in fia_in]
+    stage_table(tmp_path, "steps", [0] * 11, residues, inputs, [2e-9] * 11, [1e-9] * 11, fia_in=fia_in)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    assert post.main(["post", "steps"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["fia_gain"] == pytest.approx(gain, rel=1e-3)
+    assert out["thd_fit_db"] == pytest.approx(cubic.thd_db([0.0, gain, 0.0, gain * a3], 0.032), abs=0.05)
