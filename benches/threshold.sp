@@ -1,8 +1,8 @@
 * gelresiduestage sub-ADC thresholds: front end from the input pins, mid trim codes
 *
-* After two warm-up conversions, each threshold gets three held levels (20 mV below, at and
-* 20 mV above it). The post script locates each threshold from the edge times
-* at its comparator and checks the comparator's decisions on either side.
+* After two warm-up conversions, ten held levels spread over the range (+-20, +-100,
+* +-200, +-300 and +-375 mV). Every conversion gives the edge spacing at all six
+* comparators, so the post script fits each threshold from the levels around it.
 
 .include $ROOT/spice/flash.spice
 .include $ROOT/benches/supplies.spice
@@ -14,32 +14,27 @@
 rsp srcp VINP 25
 rsn srcn VINN 25
 vinp srcp 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.61500 16n 0.61500 16.05n 0.62500 26n 0.62500
-+ 26.05n 0.63500 36n 0.63500 36.05n 0.56500 46n 0.56500 46.05n 0.57500 56n 0.57500
-+ 56.05n 0.58500 66n 0.58500 66.05n 0.66500 76n 0.66500 76.05n 0.67500 86n 0.67500
-+ 86.05n 0.68500 96n 0.68500 96.05n 0.51500 106n 0.51500 106.05n 0.52500 116n 0.52500
-+ 116.05n 0.53500 126n 0.53500 126.05n 0.71500 136n 0.71500 136.05n 0.72500 146n 0.72500
-+ 146.05n 0.73500 156n 0.73500 156.05n 0.46500 166n 0.46500 166.05n 0.47500 176n 0.47500
-+ 176.05n 0.48500 )
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.61000 26n 0.61000
++ 26.05n 0.59000 36n 0.59000 36.05n 0.65000 46n 0.65000 46.05n 0.55000 56n 0.55000
++ 56.05n 0.70000 66n 0.70000 66.05n 0.50000 76n 0.50000 76.05n 0.75000 86n 0.75000
++ 86.05n 0.45000 96n 0.45000 96.05n 0.78750 106n 0.78750 106.05n 0.41250 116n 0.41250 )
 vinn srcn 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.58500 16n 0.58500 16.05n 0.57500 26n 0.57500
-+ 26.05n 0.56500 36n 0.56500 36.05n 0.63500 46n 0.63500 46.05n 0.62500 56n 0.62500
-+ 56.05n 0.61500 66n 0.61500 66.05n 0.53500 76n 0.53500 76.05n 0.52500 86n 0.52500
-+ 86.05n 0.51500 96n 0.51500 96.05n 0.68500 106n 0.68500 106.05n 0.67500 116n 0.67500
-+ 116.05n 0.66500 126n 0.66500 126.05n 0.48500 136n 0.48500 136.05n 0.47500 146n 0.47500
-+ 146.05n 0.46500 156n 0.46500 156.05n 0.73500 166n 0.73500 166.05n 0.72500 176n 0.72500
-+ 176.05n 0.71500 )
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.59000 26n 0.59000
++ 26.05n 0.61000 36n 0.61000 36.05n 0.55000 46n 0.55000 46.05n 0.65000 56n 0.65000
++ 56.05n 0.50000 66n 0.50000 66.05n 0.70000 76n 0.70000 76.05n 0.45000 86n 0.45000
++ 86.05n 0.75000 96n 0.75000 96.05n 0.41250 106n 0.41250 106.05n 0.78750 116n 0.78750 )
 
 * front end: bias, phases, sampler, CDAC halves without drive, VTCs and flash
+* CDRDY stays low, since nothing drives the CDAC here, so START never comes
 xbias VREFP VREFN IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA 0 bias
-xphase CLK last topsw track vcma vcmb vtcen crst done rstout start resv VDDD 0 phase_gen
+xphase CLK decided 0 topsw track vcma vcmb vtcen crst done rstout start resv VDDD 0 phase_gen
 xbootp VINP gatep track VDDA 0 bootstrap
 xbootn VINN gaten track VDDA 0 bootstrap
 xcdacp VINP gatep topp topsw vcma vcmb 0 0 0 0 0 0 0 0 0 0 0 0 VREFP VREFN VCM VDDA 0 cdac_half
 xcdacn VINN gaten topn topsw vcma vcmb 0 0 0 0 0 0 0 0 0 0 0 0 VREFP VREFN VCM VDDA 0 cdac_half
 xvtcp topn vtcen vbnv tip VDDD 0 vtc
 xvtcn topp vtcen vbnv tin VDDD 0 vtc
-xflash tip tin crst vbn vbp th0 th1 th2 th3 th4 th5 last rp rn VDDD 0 flash
+xflash tip tin crst vbn vbp th0 th1 th2 th3 th4 th5 decided rp rn VDDD 0 flash
 
 * the FIA loads the top plates but never integrates here
 xfia topp topn foutp foutn 0 rstout resv VCM VDDA 0 fia
@@ -50,7 +45,7 @@ cw_topn topn 0 20f
 cw_tip tip 0 5f
 cw_tin tin 0 5f
 
-.tran 100p 202n
+.tran 100p 121n
 
 .control
 set num_threads=1

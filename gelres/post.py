@@ -126,11 +126,10 @@ def report_threshold(folder):
 
     located = []
     for index, (ideal, (p_tap, n_tap)) in enumerate(zip(thresholds.THRESHOLDS, thresholds.PAIRS)):
-        near = [k for k, value in enumerate(vin) if abs(value - ideal) < 0.025]
-        margins = [first_edge(f"xflash.n{n_tap}", rises[k]) - first_edge(f"xflash.p{p_tap}", rises[k]) for k in near]
-        decisions = [int(sample(time, columns[f"th{index}"], rises[k] + 4.5e-9)[0] > high / 2) for k in near]
-        located.append(thresholds.locate(vin[near], margins, decisions))
-        print(f"threshold {ideal * 1e3:+.0f} mV found at {located[-1] * 1e3:+.2f} mV from {len(near)} levels")
+        margins = [first_edge(f"xflash.n{n_tap}", rise) - first_edge(f"xflash.p{p_tap}", rise) for rise in rises]
+        decisions = [int(sample(time, columns[f"th{index}"], rise + 4.5e-9)[0] > high / 2) for rise in rises]
+        located.append(thresholds.locate(vin, margins, decisions))
+        print(f"threshold {ideal * 1e3:+.0f} mV found at {located[-1] * 1e3:+.2f} mV from {len(rises)} levels")
     print(f"error_mv = {thresholds.worst_error(located) * 1e3:.2f}")
 
 

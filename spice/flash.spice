@@ -1,6 +1,6 @@
-* time-domain flash: delay chains, six arbiters, residue generator and the last-tap strobe
+* time-domain flash: delay chains, six arbiters, residue generator and the decision strobe
 
-.subckt flash TIP TIN RST VBN VBP TH0 TH1 TH2 TH3 TH4 TH5 LAST RP RN VDDD VSS
+.subckt flash TIP TIN RST VBN VBP TH0 TH1 TH2 TH3 TH4 TH5 DECIDED RP RN VDDD VSS
 
 * P chain, a delay_cell at its head
 xp0 TIP P0 VBN VBP VDDD VSS delay_cell
@@ -22,7 +22,9 @@ xc2 P0 N0 RST TH2 TH2B VDDD VSS time_comparator
 xc1 P0 N1 RST TH1 TH1B VDDD VSS time_comparator
 xc0 P0 N2 RST TH0 TH0B VDDD VSS time_comparator
 
-* dummy arbiter inputs: every tap carries four, so every interval is one Tu
+* dummy arbiter inputs: every tap carries four, so every interval is one Tu. Every tap also
+* drives one cell input (the next cell, or the strobe gate on P3 and N3) and one delayed copy
+* in the residue generator
 xd0 P0 VDDD VSS tap_load
 xd1 P1 VDDD VSS tap_load m=3
 xd2 P2 VDDD VSS tap_load m=3
@@ -32,5 +34,7 @@ xd6 N2 VDDD VSS tap_load m=3
 xd7 N3 VDDD VSS tap_load m=4
 
 xres P0 P1 P2 P3 N0 N1 N2 N3 TH0 TH1 TH2 TH3 TH4 TH5 VBN VBP RP RN VDDD VSS residue_gen
-xlast RP RN LAST VDDD VSS last_gate
+* Every comparator has an input once P3 or N3 has risen, so DECIDED follows the earlier of
+* the two by an arbiter time.
+xdecided P3 N3 DECIDED VDDD VSS last_gate
 .ends flash

@@ -68,29 +68,61 @@ def test_cubic_needs_four_points():
 
 # thresholds
 
+LEVELS = np.array([0.02, -0.02, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.375, -0.375])
+
+
+def margins_for(threshold, inputs=LEVELS):
+    """Edge spacing of a VTC with a cubic term, zero at `threshold`."""
+    def spacing(v):
+        return 0.8e-9 * v + 0.6e-9 * v ** 3
+    return spacing(inputs) - spacing(threshold)
+
+
 def test_locate_known_crossing():
-    inputs = np.array([0.13, 0.15, 0.17])
-    margins = 0.8e-9 * (inputs - 0.152)
-    assert thresholds.locate(inputs, margins, [0, 0, 1]) == pytest.approx(0.152, abs=1e-9)
+    margins = margins_for(0.152)
+    assert thresholds.locate(LEVELS, margins, (margins > 0).astype(int)) == pytest.approx(0.152, abs=1e-5)
+
+
+def test_locate_30mv_error():
+    margins = margins_for(0.18)
+    assert thresholds.locate(LEVELS, margins, (margins > 0).astype(int)) == pytest.approx(0.18, abs=1e-5)
+    margins = margins_for(-0.28)
+    assert thresholds.locate(LEVELS, margins, (margins > 0).astype(int)) == pytest.approx(-0.28, abs=1e-5)
 
 
 def test_locate_rejects_swapped_decisions():
-    inputs = np.array([0.13, 0.15, 0.17])
-    margins = 0.8e-9 * (inputs - 0.152)
+    margins = margins_for(0.152)
     with pytest.raises(BenchDataError):
-        thresholds.locate(inputs, margins, [1, 1, 0])
+        thresholds.locate(LEVELS, margins, (margins < 0).astype(int))
 
 
 def test_locate_rejects_swapped_edges():
-    inputs = np.array([0.13, 0.15, 0.17])
+    margins = margins_for(0.152)
     with pytest.raises(BenchDataError):
-        thresholds.locate(inputs, -0.8e-9 * (inputs - 0.152), [0, 0, 1])
+        thresholds.locate(LEVELS, -margins, (margins > 0).astype(int))
 
 
 def test_locate_needs_both_sides():
-    inputs = np.array([0.13, 0.15, 0.17])
+    margins = margins_for(0.4)
     with pytest.raises(BenchDataError):
-        thresholds.locate(inputs, 0.8e-9 * (inputs - 0.2), [0, 0, 0])
+        thresholds.locate(LEVELS, margins, np.zeros(LEVELS.size, dtype=int))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "decision", "repeat"])
+def test_locate_rejects_garbled_input(garble):
+    inputs = LEVELS.copy()
+    margins = margins_for(0.152)
+    decisions = (margins > 0).astype(int)
+    if garble == "nan":
+        margins[3] = np.nan
+    elif garble == "short":
+        margins = margins[:-1]
+    elif garble == "decision":
+        decisions[0] = 2
+    else:
+        inputs[1] = inputs[0]
+    with pytest.raises(BenchDataError):
+        thresholds.locate(inputs, margins, decisions)
 
 
 def test_worst_error_either_order():
@@ -99,6 +131,8 @@ def test_worst_error_either_order():
     second = ideal + np.array([-0.011, 0, 0, 0, 0, 0.003])
     assert thresholds.worst_error(first) == pytest.approx(0.011)
     assert thresholds.worst_error(second) == pytest.approx(0.011)
+    with pytest.raises(BenchDataError):
+        thresholds.worst_error(ideal + np.array([0, 0, np.nan, 0, 0, 0]))
 
 
 # conversion judgement
@@ -216,15 +250,20 @@ def test_post_checks_trim_codes(tmp_path, monkeypatch):
         post.check_trim(str(tmp_path))
 
 
-def threshold_table(path, shift):
-    """A front end whose thresholds all sit `shift` volts above ideal."""
+def threshold_table(path, errors, garble=None):
+    """A front end whose thresholds sit `errors` volts (one for each) above ideal."""
     from gelres import thresholds as th
     kvtc, tu = 0.8e-9, 80e-12
-    levels = [0.0, 0.0] + [t + d for t in (0.05, -0.05, 0.15, -0.15, 0.25, -0.25) for d in (-0.02, 0, 0.02)]
+    levels = [0.0, 0.0] + list(LEVELS)
     time = np.arange(0, 10e-9 * len(levels) + 2e-9, 2e-12)
     columns = {name: np.zeros_like(time) for name in
                ["clk", "srcp", "srcn"] + [f"xflash.p{k}" for k in range(4)] + [f"xflash.n{k}" for k in range(3)]
                + [f"th{k}" for k in range(6)]}
+
+    # P1 to P3 and N1, N2 serve one threshold each, P0 against N0 sets the common shift
+    common = errors[2]
+    p_late = [0.0] + [kvtc * (errors[k] - common) for k in (3, 4, 5)]
+    n_late = [0.0, -kvtc * (errors[1] - common), -kvtc * (errors[0] - common)]
     for index, vin in enumerate(levels):
         rise = 5e-9 + 10e-9 * index
         period = (time >= rise) & (time < rise + 5e-9)
@@ -233,29 +272,57 @@ def threshold_table(path, shift):
         columns["srcp"][held] = 0.6 + vin / 2
         columns["srcn"][held] = 0.6 - vin / 2
         tip = rise + 1e-9
-        tin = tip + kvtc * (vin - shift)
+        tin = tip + kvtc * (vin - common)
+
         def ramp(edge):
             return 1.2 * np.clip((time - edge) / 20e-12, 0, 1)
 
+        p_edges = [tip + k * tu + p_late[k] for k in range(4)]
+        n_edges = [tin + (k + 0.5) * tu + n_late[k] for k in range(3)]
         for k in range(4):
-            columns[f"xflash.p{k}"][period] = ramp(tip + k * tu)[period]
+            columns[f"xflash.p{k}"][period] = ramp(p_edges[k])[period]
         for k in range(3):
-            columns[f"xflash.n{k}"][period] = ramp(tin + (k + 0.5) * tu)[period]
-        for k, (ideal, (p, n)) in enumerate(zip(th.THRESHOLDS, th.PAIRS)):
-            if tip + p * tu < tin + (n + 0.5) * tu:
+            columns[f"xflash.n{k}"][period] = ramp(n_edges[k])[period]
+        for k, (p, n) in enumerate(th.PAIRS):
+            if p_edges[p] < n_edges[n]:
                 columns[f"th{k}"][period & (time >= rise + 3e-9)] = 1.2
+    if garble == "stuck":
+        columns["th4"][:] = 0.0
+    if garble == "missing":
+        columns["xflash.n1"][time > 60e-9] = 0.0
     names = list(columns)
     write_table(path, ["time"] + names, zip(time, *[columns[n] for n in names]))
 
 
-@pytest.mark.parametrize("shift", [0.0, 0.003, 0.006, -0.011])
-def test_threshold_report(tmp_path, monkeypatch, capsys, shift):
+@pytest.mark.parametrize("errors", [
+    [0.0] * 6,
+    [0.0, 0.0, 0.0, 0.0, 0.03, 0.0],
+    [0.0, -0.03, 0.0, 0.0, 0.0, 0.0],
+    [0.004, 0.0, 0.0, 0.0, 0.0, -0.012],
+    [-0.012, 0.0, 0.0, 0.0, 0.0, 0.004],
+    [0.0, 0.0, 0.006, 0.0, 0.0, 0.0],
+])
+def test_threshold_report(tmp_path, monkeypatch, capsys, errors):
     from gelres import post
-    threshold_table(tmp_path / "threshold.txt", shift)
+    threshold_table(tmp_path / "threshold.txt", errors)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "threshold"]) == 0
     line = [l for l in capsys.readouterr().out.splitlines() if l.startswith("error_mv")][0]
-    assert float(line.split("=")[1]) == pytest.approx(abs(shift) * 1e3, abs=0.3)
+    assert float(line.split("=")[1]) == pytest.approx(max(abs(e) for e in errors) * 1e3, abs=0.3)
+
+
+@pytest.mark.parametrize("garble", ["stuck", "missing"])
+def test_threshold_report_fails_on_garbled_table(tmp_path, monkeypatch, garble):
+    from gelres import post
+    threshold_table(tmp_path / "threshold.txt", [0.0] * 6, garble)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "threshold"]) == 1
+
+
+def test_threshold_report_fails_without_table(tmp_path, monkeypatch):
+    from gelres import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "threshold"]) != 0
 
 
 def test_cutoff_after_clock_fall_gives_negative_margin():

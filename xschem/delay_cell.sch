@@ -21,12 +21,12 @@ C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2 l=1u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VSS}
-T {7 VBN units: sets Tu so it tracks the VTC current} 520 -70 0 0 0.2 0.2 {}
+T {9 VBN units in 2u fingers: Tu = 80 ps at typical} 520 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l13 lab=VDDD}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=A}

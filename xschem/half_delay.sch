@@ -4,41 +4,56 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p_IN lab=IN}
-C {opin.sym} -400 -380 0 0 {name=p_OUT lab=OUT}
-C {ipin.sym} -400 -360 0 0 {name=p_VBN lab=VBN}
-C {ipin.sym} -400 -340 0 0 {name=p_VBP lab=VBP}
-C {iopin.sym} -400 -320 0 0 {name=p_VDDD lab=VDDD}
-C {iopin.sym} -400 -300 0 0 {name=p_VSS lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -400 0 0 0 {name=p_IN lab=IN}
+C {opin.sym} -400 40 0 0 {name=p_OUT lab=OUT}
+C {ipin.sym} -400 80 0 0 {name=p_VBN lab=VBN}
+C {ipin.sym} -400 120 0 0 {name=p_VBP lab=VBP}
+C {iopin.sym} -400 160 0 0 {name=p_VDDD lab=VDDD}
+C {iopin.sym} -400 200 0 0 {name=p_VSS lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=A}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=A1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDD}
-T {W 1u: fast reset when IN falls} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MN1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=A}
+T {first stage: a plain inverter pair, about 30 ps} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MN01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=A1}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 260 30 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2 l=1u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=TAIL}
-C {lab_pin.sym} 460 0 0 0 {name=l10 lab=VBN}
-C {lab_pin.sym} 500 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VSS}
-T {7 VBN units: sets Tu/2 so it tracks the VTC current} 520 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C1 model=cap_cmim w=1.96e-6 l=1.96e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=A}
-C {lab_pin.sym} 720 30 0 0 {name=l14 lab=VSS}
-T {1.96u square on the starved node, so the delay tracks the current} 760 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l15 lab=VDDD}
-C {lab_pin.sym} 940 0 0 0 {name=l16 lab=A}
-C {lab_pin.sym} 980 30 0 0 {name=l17 lab=OUT}
-C {lab_pin.sym} 980 0 0 0 {name=l18 lab=VDDD}
-T {W 1u/2u: the tap load (one to four arbiter inputs) moves Tu little} 1000 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=OUT}
-C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=A}
-C {lab_pin.sym} 1220 30 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP03 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=VDDD}
+C {lab_pin.sym} 460 0 0 0 {name=l10 lab=A1}
+C {lab_pin.sym} 500 30 0 0 {name=l11 lab=MID}
+C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN03 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l13 lab=MID}
+C {lab_pin.sym} 700 0 0 0 {name=l14 lab=A1}
+C {lab_pin.sym} 740 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 740 0 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 0 {name=l17 lab=VDDD}
+C {lab_pin.sym} 940 0 0 0 {name=l18 lab=MID}
+C {lab_pin.sym} 980 30 0 0 {name=l19 lab=A}
+C {lab_pin.sym} 980 0 0 0 {name=l20 lab=VDDD}
+T {second stage: a delay_cell with 12 units against 9, so the two stages add Tu/2 and the output edge matches every other tap} 1000 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=A}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=MID}
+C {lab_pin.sym} 1220 30 0 0 {name=l23 lab=TAIL}
+C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MN2 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l25 lab=TAIL}
+C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 1460 30 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1460 0 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l29 lab=VDDD}
+C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=A}
+C {lab_pin.sym} 1700 30 0 0 {name=l31 lab=OUT}
+C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l33 lab=OUT}
+C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=A}
+C {lab_pin.sym} 1940 30 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=VSS}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=LAST}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=DECIDED}
+C {ipin.sym} -400 60 0 0 {name=p15 lab=CDRDY}
 C {opin.sym} -400 80 0 0 {name=p3 lab=TOPSW}
 C {opin.sym} -400 120 0 0 {name=p4 lab=TRACK}
 C {opin.sym} -400 160 0 0 {name=p5 lab=VCMA}
@@ -179,10 +180,10 @@ C {lab_pin.sym} 2720 1510 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2720 1480 0 0 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1000 0 0 {name=MPRSS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 970 0 0 {name=l121 lab=VDDD}
-C {lab_pin.sym} 3480 1000 0 0 {name=l122 lab=done_delay7}
+C {lab_pin.sym} 3480 1000 0 0 {name=l122 lab=done_delay3}
 C {lab_pin.sym} 3520 1030 0 0 {name=l123 lab=rstout_stop}
 C {lab_pin.sym} 3520 1000 0 0 {name=l124 lab=VDDD}
-T {Wn 2u: drives an 8u gate} 3550 980 0 0 0.2 0.2 {}
+T {Wn 2u: drives an 8u gate. RSTOUT ends three stages after DONE, ahead of CDRDY} 3550 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1000 0 0 {name=MPRSS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 970 0 0 {name=l125 lab=VDDD}
 C {lab_pin.sym} 3680 1000 0 0 {name=l126 lab=clk_t}
@@ -190,7 +191,7 @@ C {lab_pin.sym} 3720 1030 0 0 {name=l127 lab=rstout_stop}
 C {lab_pin.sym} 3720 1000 0 0 {name=l128 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1160 0 0 {name=MNRSS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 1130 0 0 {name=l129 lab=rstout_stop}
-C {lab_pin.sym} 3480 1160 0 0 {name=l130 lab=done_delay7}
+C {lab_pin.sym} 3480 1160 0 0 {name=l130 lab=done_delay3}
 C {lab_pin.sym} 3520 1190 0 0 {name=l131 lab=rss_stack0}
 C {lab_pin.sym} 3520 1160 0 0 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1320 0 0 {name=MNRSS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -268,10 +269,10 @@ C {lab_pin.sym} 3520 1970 0 0 {name=l193 lab=VDDD}
 C {lab_pin.sym} 3480 2000 0 0 {name=l194 lab=done_q}
 C {lab_pin.sym} 3520 2030 0 0 {name=l195 lab=set_stack0}
 C {lab_pin.sym} 3520 2000 0 0 {name=l196 lab=VDDD}
-T {Wn 2u: LAST sets quickly} 3550 1980 0 0 0.2 0.2 {}
+T {Wn 2u: DECIDED sets quickly} 3550 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 2160 0 0 {name=MPSET1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 2130 0 0 {name=l197 lab=set_stack0}
-C {lab_pin.sym} 3480 2160 0 0 {name=l198 lab=LAST}
+C {lab_pin.sym} 3480 2160 0 0 {name=l198 lab=DECIDED}
 C {lab_pin.sym} 3520 2190 0 0 {name=l199 lab=done_b}
 C {lab_pin.sym} 3520 2160 0 0 {name=l200 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 2320 0 0 {name=MNSET0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -281,7 +282,7 @@ C {lab_pin.sym} 3720 2350 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 3720 2320 0 0 {name=l204 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 2480 0 0 {name=MNSET1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 2450 0 0 {name=l205 lab=done_b}
-C {lab_pin.sym} 3680 2480 0 0 {name=l206 lab=LAST}
+C {lab_pin.sym} 3680 2480 0 0 {name=l206 lab=DECIDED}
 C {lab_pin.sym} 3720 2510 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 3720 2480 0 0 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPRES0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -289,7 +290,7 @@ C {lab_pin.sym} 20 2970 0 0 {name=l209 lab=VDDD}
 C {lab_pin.sym} -20 3000 0 0 {name=l210 lab=clk_b}
 C {lab_pin.sym} 20 3030 0 0 {name=l211 lab=res_stack0}
 C {lab_pin.sym} 20 3000 0 0 {name=l212 lab=VDDD}
-T {Cleared as CLK falls. Reset wins while LAST is still high} 50 2980 0 0 0.2 0.2 {}
+T {Cleared as CLK falls. Reset wins while DECIDED is still high} 50 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3160 0 0 {name=MPRES1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3130 0 0 {name=l213 lab=res_stack0}
 C {lab_pin.sym} -20 3160 0 0 {name=l214 lab=done_b}
@@ -370,59 +371,15 @@ C {lab_pin.sym} 3520 3130 0 0 {name=l269 lab=done_delay4}
 C {lab_pin.sym} 3480 3160 0 0 {name=l270 lab=done_delay3}
 C {lab_pin.sym} 3520 3190 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 3520 3160 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3000 0 0 {name=MPDLY5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 2970 0 0 {name=l273 lab=VDDD}
-C {lab_pin.sym} 3980 3000 0 0 {name=l274 lab=done_delay4}
-C {lab_pin.sym} 4020 3030 0 0 {name=l275 lab=done_delay5}
-C {lab_pin.sym} 4020 3000 0 0 {name=l276 lab=VDDD}
-T {0.5u/1u: delay stage} 4050 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 3160 0 0 {name=MNDLY5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 3130 0 0 {name=l277 lab=done_delay5}
-C {lab_pin.sym} 3980 3160 0 0 {name=l278 lab=done_delay4}
-C {lab_pin.sym} 4020 3190 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 4020 3160 0 0 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 3000 0 0 {name=MPDLY6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 2970 0 0 {name=l281 lab=VDDD}
-C {lab_pin.sym} 4480 3000 0 0 {name=l282 lab=done_delay5}
-C {lab_pin.sym} 4520 3030 0 0 {name=l283 lab=done_delay6}
-C {lab_pin.sym} 4520 3000 0 0 {name=l284 lab=VDDD}
-T {0.5u/1u: delay stage} 4550 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 3160 0 0 {name=MNDLY6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 3130 0 0 {name=l285 lab=done_delay6}
-C {lab_pin.sym} 4480 3160 0 0 {name=l286 lab=done_delay5}
-C {lab_pin.sym} 4520 3190 0 0 {name=l287 lab=VSS}
-C {lab_pin.sym} 4520 3160 0 0 {name=l288 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MPDLY7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3970 0 0 {name=l289 lab=VDDD}
-C {lab_pin.sym} -20 4000 0 0 {name=l290 lab=done_delay6}
-C {lab_pin.sym} 20 4030 0 0 {name=l291 lab=done_delay7}
-C {lab_pin.sym} 20 4000 0 0 {name=l292 lab=VDDD}
-T {L 0.25u: about 110 ps, START after the CDAC drive} 50 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=MNDLY7 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4130 0 0 {name=l293 lab=done_delay7}
-C {lab_pin.sym} -20 4160 0 0 {name=l294 lab=done_delay6}
-C {lab_pin.sym} 20 4190 0 0 {name=l295 lab=VSS}
-C {lab_pin.sym} 20 4160 0 0 {name=l296 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 4000 0 0 {name=MPDLY8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 3970 0 0 {name=l297 lab=VDDD}
-C {lab_pin.sym} 480 4000 0 0 {name=l298 lab=done_delay7}
-C {lab_pin.sym} 520 4030 0 0 {name=l299 lab=done_delay8}
-C {lab_pin.sym} 520 4000 0 0 {name=l300 lab=VDDD}
-T {L 0.25u: about 110 ps, START after the CDAC drive} 550 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4160 0 0 {name=MNDLY8 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 4130 0 0 {name=l301 lab=done_delay8}
-C {lab_pin.sym} 480 4160 0 0 {name=l302 lab=done_delay7}
-C {lab_pin.sym} 520 4190 0 0 {name=l303 lab=VSS}
-C {lab_pin.sym} 520 4160 0 0 {name=l304 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4000 0 0 {name=MPSTA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3970 0 0 {name=l305 lab=VDDD}
-C {lab_pin.sym} 980 4000 0 0 {name=l306 lab=done_delay8}
+C {lab_pin.sym} 980 4000 0 0 {name=l306 lab=CDRDY}
 C {lab_pin.sym} 1020 4030 0 0 {name=l307 lab=start_b}
 C {lab_pin.sym} 1020 4000 0 0 {name=l308 lab=VDDD}
-T {Wn 1.5u: three in series. START ends as CLK falls} 1050 3980 0 0 0.2 0.2 {}
+T {CDRDY on the device next to start_b, so START follows it by two gates} 1050 3980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4000 0 0 {name=MPSTA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3970 0 0 {name=l309 lab=VDDD}
-C {lab_pin.sym} 1180 4000 0 0 {name=l310 lab=done_q}
+C {lab_pin.sym} 1180 4000 0 0 {name=l310 lab=done_delay4}
 C {lab_pin.sym} 1220 4030 0 0 {name=l311 lab=start_b}
 C {lab_pin.sym} 1220 4000 0 0 {name=l312 lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4000 0 0 {name=MPSTA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -430,28 +387,29 @@ C {lab_pin.sym} 1420 3970 0 0 {name=l313 lab=VDDD}
 C {lab_pin.sym} 1380 4000 0 0 {name=l314 lab=clk_t}
 C {lab_pin.sym} 1420 4030 0 0 {name=l315 lab=start_b}
 C {lab_pin.sym} 1420 4000 0 0 {name=l316 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4160 0 0 {name=MNSTA0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wn 3u: three in series. START waits for RSTOUT to end and ends as CLK falls} 1450 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4160 0 0 {name=MNSTA0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4130 0 0 {name=l317 lab=start_b}
-C {lab_pin.sym} 980 4160 0 0 {name=l318 lab=done_delay8}
+C {lab_pin.sym} 980 4160 0 0 {name=l318 lab=CDRDY}
 C {lab_pin.sym} 1020 4190 0 0 {name=l319 lab=sta_stack0}
 C {lab_pin.sym} 1020 4160 0 0 {name=l320 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4320 0 0 {name=MNSTA1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4320 0 0 {name=MNSTA1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4290 0 0 {name=l321 lab=sta_stack0}
-C {lab_pin.sym} 980 4320 0 0 {name=l322 lab=done_q}
+C {lab_pin.sym} 980 4320 0 0 {name=l322 lab=done_delay4}
 C {lab_pin.sym} 1020 4350 0 0 {name=l323 lab=sta_stack1}
 C {lab_pin.sym} 1020 4320 0 0 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4480 0 0 {name=MNSTA2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4480 0 0 {name=MNSTA2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4450 0 0 {name=l325 lab=sta_stack1}
 C {lab_pin.sym} 980 4480 0 0 {name=l326 lab=clk_t}
 C {lab_pin.sym} 1020 4510 0 0 {name=l327 lab=VSS}
 C {lab_pin.sym} 1020 4480 0 0 {name=l328 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4000 0 0 {name=MPSTA l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4000 0 0 {name=MPSTA l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 3970 0 0 {name=l329 lab=VDDD}
 C {lab_pin.sym} 2980 4000 0 0 {name=l330 lab=start_b}
 C {lab_pin.sym} 3020 4030 0 0 {name=l331 lab=START}
 C {lab_pin.sym} 3020 4000 0 0 {name=l332 lab=VDDD}
-T {W 3u/6u: cut-off clock input, 200 fF} 3050 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4160 0 0 {name=MNSTA l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 6u/12u: cut-off clock input, 200 fF, one edge after CDRDY} 3050 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4160 0 0 {name=MNSTA l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 4130 0 0 {name=l333 lab=START}
 C {lab_pin.sym} 2980 4160 0 0 {name=l334 lab=start_b}
 C {lab_pin.sym} 3020 4190 0 0 {name=l335 lab=VSS}

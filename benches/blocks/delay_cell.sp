@@ -12,7 +12,8 @@ vin src 0 pulse(0 {vddd} 0.2n 50p 50p 2n 4n)
 xi1 src srcb vddd 0 benchinv
 xi2 srcb in vddd 0 benchinv
 
-* chain as in the flash, each tap loaded by four arbiter inputs (one comparator, three dummies)
+* chain as in the flash, each tap loaded by four arbiter inputs (one comparator, three dummies),
+* the next cell and the first inverter of its delayed copy in the residue generator
 * half_delay is measured against a delay_cell from the same edge
 x1 in t1 vbn vbp vddd 0 delay_cell
 x2 t1 t2 vbn vbp vddd 0 delay_cell
@@ -20,14 +21,23 @@ x3 t2 t3 vbn vbp vddd 0 delay_cell
 xh in h1 vbn vbp vddd 0 half_delay
 xl1 t1 0 0 q1 qb1 vddd 0 time_comparator
 xd1 t1 vddd 0 tap_load m=3
+xcopyt1 t1 copyt1 vddd 0 copyinv
 xl2 t2 0 0 q2 qb2 vddd 0 time_comparator
 xd2 t2 vddd 0 tap_load m=3
+xcopyt2 t2 copyt2 vddd 0 copyinv
 xl3 t3 0 0 q3 qb3 vddd 0 time_comparator
 xd3 t3 vddd 0 tap_load m=3
+xcopyt3 t3 copyt3 vddd 0 copyinv
 xl4 h1 0 0 q4 qb4 vddd 0 time_comparator
 xd4 h1 vddd 0 tap_load m=3
+xcopyh1 h1 copyh1 vddd 0 copyinv
 x4 t3 t4 vbn vbp vddd 0 delay_cell
 x5 h1 h2 vbn vbp vddd 0 delay_cell
+
+.subckt copyinv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+.ends
 
 .subckt benchinv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1

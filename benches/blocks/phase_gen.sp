@@ -2,13 +2,18 @@ Phase generator: edge times and orderings
 
 vsupply vddd 0 {vddd}
 
-* CLK rises at 5 ns and 15 ns. LAST comes 1.4 ns after the first rise and 1.9 ns after the second
+* CLK rises at 5 ns and 15 ns. DECIDED comes 1.4 ns after the first rise and 1.9 ns after the second
 vclk clk_source 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
 rclk clk_source clk 50
-vlast last_source 0 pwl(0 0 6.4n 0 6.45n {vddd} 8.5n {vddd} 8.55n 0 16.9n 0 16.95n {vddd} 19n {vddd} 19.05n 0)
-rlast last_source last 50
+vdecided decided_source 0 pwl(0 0 6.4n 0 6.45n {vddd} 8.5n {vddd} 8.55n 0 16.9n 0 16.95n {vddd} 19n {vddd} 19.05n 0)
+rdecided decided_source decided 50
 
-xphase clk last topsw track vcma vcmb vtcen crst done rstout start resv vddd 0 phase_gen
+* CDRDY stands in for the dummy CDAC driver, 0.5 ns after DONE at typical and
+* 0.5 ns after CLK fall on its way down
+vcdrdy cdrdy_source 0 pwl(0 0 7.06n 0 7.11n {vddd} 10.5n {vddd} 10.55n 0 17.56n 0 17.61n {vddd} 20.5n {vddd} 20.55n 0)
+rcdrdy cdrdy_source cdrdy 200
+
+xphase clk decided cdrdy topsw track vcma vcmb vtcen crst done rstout start resv vddd 0 phase_gen
 
 * Switch gates and drivers in the analog blocks
 ctopsw topsw 0 150f
@@ -23,7 +28,7 @@ cstart start 0 150f
 cresv resv 0 150f
 
 .control
-save clk topsw track vcma vcmb vtcen crst done rstout start resv vddd vsupply#branch
+save clk cdrdy topsw track vcma vcmb vtcen crst done rstout start resv vddd vsupply#branch
 set num_threads=1
 tran 2p 26n
 
@@ -36,12 +41,13 @@ let cycle = 0
 while cycle lt 2
   let window = 4n + 10n * cycle
   let next_rise = 15n + 10n * cycle
-  foreach edge clk_rise clk_fall topsw_fall topsw_rise track_fall track_rise vcma_rise vcma_fall vcmb_rise vcmb_fall vtcen_rise vtcen_fall crst_fall crst_rise done_rise done_fall rstout_rise rstout_fall start_rise start_fall resv_rise resv_fall
+  foreach edge clk_rise clk_fall cdrdy_rise topsw_fall topsw_rise track_fall track_rise vcma_rise vcma_fall vcmb_rise vcmb_fall vtcen_rise vtcen_fall crst_fall crst_rise done_rise done_fall rstout_rise rstout_fall start_rise start_fall resv_rise resv_fall
     let $edge = 0
   end
 
   meas tran clk_rise when v(clk)=$&half rise=1 td=$&window
   meas tran clk_fall when v(clk)=$&half fall=1 td=$&clk_rise
+  meas tran cdrdy_rise when v(cdrdy)=$&half rise=1 td=$&window
   meas tran topsw_fall when v(topsw)=$&half fall=1 td=$&window
   meas tran track_fall when v(track)=$&half fall=1 td=$&window
   meas tran crst_fall when v(crst)=$&half fall=1 td=$&window
@@ -86,7 +92,11 @@ while cycle lt 2
   if vcmb_fall ge done_rise + 0.45n
     let errors = errors + 1
   end
-  if vtcen_fall ge start_rise
+  * VTCEN holds until CLK fall, so that the thermometer holds through integration
+  if vtcen_fall le clk_fall
+    let errors = errors + 1
+  end
+  if start_rise le cdrdy_rise
     let errors = errors + 1
   end
   if rstout_fall ge start_rise
@@ -129,6 +139,9 @@ while cycle lt 2
     let resv_fall_ps = (resv_fall - reference) * 1e12
     let resv_gap_ps = (next_rise - resv_fall) * 1e12
     let start_after_done_ps = (start_rise - done_rise) * 1e12
+    let start_after_cdrdy_ps = (start_rise - cdrdy_rise) * 1e12
+    let rstout_before_start_ps = (start_rise - rstout_fall) * 1e12
+    print start_after_cdrdy_ps rstout_before_start_ps
     print topsw_fall_ps track_fall_ps crst_fall_ps vcma_rise_ps vcmb_rise_ps rstout_rise_ps vtcen_rise_ps
     print done_rise_ps vcmb_fall_ps vtcen_fall_ps rstout_fall_ps start_rise_ps start_after_done_ps
     print vcma_fall_ps track_rise_ps topsw_rise_ps crst_rise_ps done_fall_ps start_fall_ps resv_rise_ps resv_fall_ps resv_gap_ps
@@ -138,6 +151,8 @@ while cycle lt 2
     let vtcen_fall_late_ps = (vtcen_fall - reference) * 1e12
     let rstout_fall_late_ps = (rstout_fall - reference) * 1e12
     let start_rise_late_ps = (start_rise - reference) * 1e12
+    let start_after_cdrdy_late_ps = (start_rise - cdrdy_rise) * 1e12
+    print start_after_cdrdy_late_ps
     print done_rise_late_ps vcmb_fall_late_ps vtcen_fall_late_ps rstout_fall_late_ps start_rise_late_ps
   end
   let cycle = cycle + 1
