@@ -11,7 +11,7 @@
 xbias VREFP VREFN IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA VSS bias
 
 * phases
-xphase CLK last topsw track vcma vcmb vtcen crst done rstout start resv VDDD VSS phase_gen
+xphase CLK decided cdrdy topsw track vcma vcmb vtcen crst done rstout start resv VDDD VSS phase_gen
 
 * sampler and CDAC
 xbootp VINP gatep track VDDA VSS bootstrap
@@ -26,11 +26,16 @@ xvtcp topn vtcen vbnv tip VDDD VSS vtc
 xvtcn topp vtcen vbnv tin VDDD VSS vtc
 
 * flash and residue generator
-xflash tip tin crst vbn vbp th0 th1 th2 th3 th4 th5 last rp rn VDDD VSS flash
+xflash tip tin crst vbn vbp th0 th1 th2 th3 th4 th5 decided rp rn VDDD VSS flash
 
 * conversion control (Icarus through d_cosim)
 xlogic th0 th1 th2 th3 th4 th5 done CLK RST_N hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5
 + D0 D1 D2 VDDD VSS conversion_control
+
+* CDAC drive complete: a dummy unit behind the same AND2 and buffer as the unit lines
+xrdand rdgate done VDDD VDDD VSS sg13g2_and2_1
+xrdbuf rdline rdgate VDDD VSS sg13g2_buf_4
+xready rdline cdrdy VREFP VCM VDDA VDDD VSS drive_ready
 
 * cut-off clock and amplifier
 xcutoff rp rn start crst RITC_EN DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3 vbn vbp integ VDDD VSS cutoff_clock
@@ -78,7 +83,9 @@ cw_vcmb vcmb VSS 10f
 cw_vtcen vtcen VSS 8f
 cw_crst crst VSS 10f
 cw_done done VSS 8f
-cw_last last VSS 4f
+cw_decided decided VSS 4f
+cw_rdline rdline VSS 15f
+cw_cdrdy cdrdy VSS 8f
 cw_rstout rstout VSS 10f
 cw_start start VSS 8f
 cw_resv resv VSS 8f
