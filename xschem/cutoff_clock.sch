@@ -312,7 +312,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=S}
 C {lab_pin.sym} -20 1200 0 0 {name=l194 lab=GY}
 C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=Y}
 C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=VDDD}
-T {switch to Y, 1u: Vsg 0.55 V at 46 uA} -40 1260 0 0 0.2 0.2 {}
+T {switch to Y, 1u: Vsg about 0.65 V at 46 uA} -40 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1170 0 0 {name=l197 lab=S}
 C {lab_pin.sym} 220 1200 0 0 {name=l198 lab=GD}
@@ -328,124 +328,128 @@ T {Y reset, minimum} 440 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CC model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 0 {name=l205 lab=Y}
 C {lab_pin.sym} 720 1230 0 0 {name=l206 lab=RAMP}
-T {80 fF: Y moves under 60 mV at full code and 100 ps} 680 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MC l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 0 {name=l207 lab=PO}
-C {lab_pin.sym} 940 1200 0 0 {name=l208 lab=VCAS}
-C {lab_pin.sym} 980 1230 0 0 {name=l209 lab=S}
-C {lab_pin.sym} 980 1200 0 0 {name=l210 lab=PO}
-T {cascode, 8u L 0.3u, bulk to source for headroom} 920 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MCD l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l211 lab=VDDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l212 lab=VCAS}
-C {lab_pin.sym} 1220 1230 0 0 {name=l213 lab=VCAS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l214 lab=VDDD}
-T {cascode bias diode, W/L 1/4} 1160 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MCB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 0 {name=l215 lab=VCAS}
-C {lab_pin.sym} 1420 1200 0 0 {name=l216 lab=VBN}
-C {lab_pin.sym} 1460 1230 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 1460 1200 0 0 {name=l218 lab=VSS}
-T {cascode bias from VBN, about 3.5 uA} 1400 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=MO l=1u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 0 {name=l219 lab=VDDD}
-C {lab_pin.sym} 1660 1200 0 0 {name=l220 lab=NP}
-C {lab_pin.sym} 1700 1230 0 0 {name=l221 lab=PO}
-C {lab_pin.sym} 1700 1200 0 0 {name=l222 lab=VDDD}
-T {output mirror, 21 units} 1640 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MO2 l=1u w=1.96u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l223 lab=VDDD}
-C {lab_pin.sym} -20 1400 0 0 {name=l224 lab=NP}
-C {lab_pin.sym} 20 1430 0 0 {name=l225 lab=P2}
-C {lab_pin.sym} 20 1400 0 0 {name=l226 lab=VDDD}
-T {DT2 part, x1.32} -40 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1400 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 1370 0 0 {name=l227 lab=P2}
-C {lab_pin.sym} 220 1400 0 0 {name=l228 lab=DT2B}
-C {lab_pin.sym} 260 1430 0 0 {name=l229 lab=PO}
-C {lab_pin.sym} 260 1400 0 0 {name=l230 lab=VDDD}
-T {DT2 switch in the drain} 200 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MDP l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1370 0 0 {name=l231 lab=VDDD}
-C {lab_pin.sym} 460 1400 0 0 {name=l232 lab=NP}
-C {lab_pin.sym} 500 1430 0 0 {name=l233 lab=NP}
-C {lab_pin.sym} 500 1400 0 0 {name=l234 lab=VDDD}
-T {mirror diode, 5 units} 440 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MDP3 l=1u w=1.97u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1370 0 0 {name=l235 lab=VDDD}
-C {lab_pin.sym} 700 1400 0 0 {name=l236 lab=NP}
-C {lab_pin.sym} 740 1430 0 0 {name=l237 lab=P3}
-C {lab_pin.sym} 740 1400 0 0 {name=l238 lab=VDDD}
-T {cut off by DT3, x1.75} 680 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1370 0 0 {name=l239 lab=P3}
-C {lab_pin.sym} 940 1400 0 0 {name=l240 lab=DT3}
-C {lab_pin.sym} 980 1430 0 0 {name=l241 lab=NP}
-C {lab_pin.sym} 980 1400 0 0 {name=l242 lab=VDDD}
-T {DT3 switch in the drain} 920 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNO l=2u w=0.5u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=l243 lab=NP}
-C {lab_pin.sym} 1180 1400 0 0 {name=l244 lab=ND}
-C {lab_pin.sym} 1220 1430 0 0 {name=l245 lab=VSS}
-C {lab_pin.sym} 1220 1400 0 0 {name=l246 lab=VSS}
-T {reference out, 13 units, L 2u} 1160 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNO0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1370 0 0 {name=l247 lab=N0}
-C {lab_pin.sym} 1420 1400 0 0 {name=l248 lab=ND}
-C {lab_pin.sym} 1460 1430 0 0 {name=l249 lab=VSS}
-C {lab_pin.sym} 1460 1400 0 0 {name=l250 lab=VSS}
-T {DT0 part, x1.073} 1400 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 0 {name=l251 lab=NP}
-C {lab_pin.sym} 1660 1400 0 0 {name=l252 lab=DT0}
-C {lab_pin.sym} 1700 1430 0 0 {name=l253 lab=N0}
-C {lab_pin.sym} 1700 1400 0 0 {name=l254 lab=VSS}
-T {DT0 switch in the drain} 1640 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNDI l=2u w=0.5u ng=1 m=19 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l255 lab=ND}
-C {lab_pin.sym} -20 1600 0 0 {name=l256 lab=ND}
-C {lab_pin.sym} 20 1630 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 20 1600 0 0 {name=l258 lab=VSS}
-T {reference diode, 19 units} -40 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=MNDI1 l=2u w=0.541u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 0 {name=l259 lab=N1}
-C {lab_pin.sym} 220 1600 0 0 {name=l260 lab=ND}
-C {lab_pin.sym} 260 1630 0 0 {name=l261 lab=VSS}
-C {lab_pin.sym} 260 1600 0 0 {name=l262 lab=VSS}
-T {cut off by DT1, x1.15} 200 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1600 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1570 0 0 {name=l263 lab=ND}
-C {lab_pin.sym} 460 1600 0 0 {name=l264 lab=DT1B}
-C {lab_pin.sym} 500 1630 0 0 {name=l265 lab=N1}
-C {lab_pin.sym} 500 1600 0 0 {name=l266 lab=VSS}
-T {DT1 switch in the drain} 440 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MRF l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1570 0 0 {name=l267 lab=VDDD}
-C {lab_pin.sym} 700 1600 0 0 {name=l268 lab=VBP}
-C {lab_pin.sym} 740 1630 0 0 {name=l269 lab=ND}
-C {lab_pin.sym} 740 1600 0 0 {name=l270 lab=VDDD}
-T {IREF unit from VBP, 10 uA} 680 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MPT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1570 0 0 {name=l271 lab=VDDD}
-C {lab_pin.sym} 940 1600 0 0 {name=l272 lab=DT1}
-C {lab_pin.sym} 980 1630 0 0 {name=l273 lab=DT1B}
-C {lab_pin.sym} 980 1600 0 0 {name=l274 lab=VDDD}
-T {DT1 inverter, minimum} 920 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l275 lab=DT1B}
-C {lab_pin.sym} 1180 1600 0 0 {name=l276 lab=DT1}
-C {lab_pin.sym} 1220 1630 0 0 {name=l277 lab=VSS}
-C {lab_pin.sym} 1220 1600 0 0 {name=l278 lab=VSS}
-T {DT1 inverter} 1160 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1600 0 0 {name=MPT2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1570 0 0 {name=l279 lab=VDDD}
-C {lab_pin.sym} 1420 1600 0 0 {name=l280 lab=DT2}
-C {lab_pin.sym} 1460 1630 0 0 {name=l281 lab=DT2B}
-C {lab_pin.sym} 1460 1600 0 0 {name=l282 lab=VDDD}
-T {DT2 inverter, minimum} 1400 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1600 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 0 {name=l283 lab=DT2B}
-C {lab_pin.sym} 1660 1600 0 0 {name=l284 lab=DT2}
-C {lab_pin.sym} 1700 1630 0 0 {name=l285 lab=VSS}
-C {lab_pin.sym} 1700 1600 0 0 {name=l286 lab=VSS}
-T {DT2 inverter} 1640 1660 0 0 0.2 0.2 {}
+T {80 fF: Y stays under 0.1 V at code 15 and 100 ps} 680 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CS model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1170 0 0 {name=l207 lab=S}
+C {lab_pin.sym} 960 1230 0 0 {name=l208 lab=VSS}
+T {30 fF: holds S within 0.1 V while the pair changes over} 920 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MC l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l209 lab=PO}
+C {lab_pin.sym} 1180 1200 0 0 {name=l210 lab=VCAS}
+C {lab_pin.sym} 1220 1230 0 0 {name=l211 lab=S}
+C {lab_pin.sym} 1220 1200 0 0 {name=l212 lab=PO}
+T {cascode, 8u L 0.3u, bulk to source for headroom} 1160 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MCD l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1170 0 0 {name=l213 lab=VDDD}
+C {lab_pin.sym} 1420 1200 0 0 {name=l214 lab=VCAS}
+C {lab_pin.sym} 1460 1230 0 0 {name=l215 lab=VCAS}
+C {lab_pin.sym} 1460 1200 0 0 {name=l216 lab=VDDD}
+T {cascode bias diode, W/L 1/4} 1400 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=MCB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 0 {name=l217 lab=VCAS}
+C {lab_pin.sym} 1660 1200 0 0 {name=l218 lab=VBN}
+C {lab_pin.sym} 1700 1230 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 1700 1200 0 0 {name=l220 lab=VSS}
+T {cascode bias from VBN, about 3.5 uA} 1640 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MO l=1u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l221 lab=VDDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l222 lab=NP}
+C {lab_pin.sym} 20 1430 0 0 {name=l223 lab=PO}
+C {lab_pin.sym} 20 1400 0 0 {name=l224 lab=VDDD}
+T {output mirror, 21 units} -40 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1400 0 0 {name=MO2 l=1u w=1.96u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1370 0 0 {name=l225 lab=VDDD}
+C {lab_pin.sym} 220 1400 0 0 {name=l226 lab=NP}
+C {lab_pin.sym} 260 1430 0 0 {name=l227 lab=P2}
+C {lab_pin.sym} 260 1400 0 0 {name=l228 lab=VDDD}
+T {DT2 part, x1.32} 200 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1370 0 0 {name=l229 lab=P2}
+C {lab_pin.sym} 460 1400 0 0 {name=l230 lab=DT2B}
+C {lab_pin.sym} 500 1430 0 0 {name=l231 lab=PO}
+C {lab_pin.sym} 500 1400 0 0 {name=l232 lab=VDDD}
+T {DT2 switch in the drain} 440 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MDP l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 0 {name=l233 lab=VDDD}
+C {lab_pin.sym} 700 1400 0 0 {name=l234 lab=NP}
+C {lab_pin.sym} 740 1430 0 0 {name=l235 lab=NP}
+C {lab_pin.sym} 740 1400 0 0 {name=l236 lab=VDDD}
+T {mirror diode, 5 units} 680 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MDP3 l=1u w=1.97u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1370 0 0 {name=l237 lab=VDDD}
+C {lab_pin.sym} 940 1400 0 0 {name=l238 lab=NP}
+C {lab_pin.sym} 980 1430 0 0 {name=l239 lab=P3}
+C {lab_pin.sym} 980 1400 0 0 {name=l240 lab=VDDD}
+T {cut off by DT3, x1.75} 920 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l241 lab=P3}
+C {lab_pin.sym} 1180 1400 0 0 {name=l242 lab=DT3}
+C {lab_pin.sym} 1220 1430 0 0 {name=l243 lab=NP}
+C {lab_pin.sym} 1220 1400 0 0 {name=l244 lab=VDDD}
+T {DT3 switch in the drain} 1160 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNO l=2u w=0.5u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1370 0 0 {name=l245 lab=NP}
+C {lab_pin.sym} 1420 1400 0 0 {name=l246 lab=ND}
+C {lab_pin.sym} 1460 1430 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 1460 1400 0 0 {name=l248 lab=VSS}
+T {reference out, 13 units, L 2u} 1400 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MNO0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1370 0 0 {name=l249 lab=N0}
+C {lab_pin.sym} 1660 1400 0 0 {name=l250 lab=ND}
+C {lab_pin.sym} 1700 1430 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 1700 1400 0 0 {name=l252 lab=VSS}
+T {DT0 part, x1.073} 1640 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l253 lab=NP}
+C {lab_pin.sym} -20 1600 0 0 {name=l254 lab=DT0}
+C {lab_pin.sym} 20 1630 0 0 {name=l255 lab=N0}
+C {lab_pin.sym} 20 1600 0 0 {name=l256 lab=VSS}
+T {DT0 switch in the drain} -40 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=MNDI l=2u w=0.5u ng=1 m=19 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 0 {name=l257 lab=ND}
+C {lab_pin.sym} 220 1600 0 0 {name=l258 lab=ND}
+C {lab_pin.sym} 260 1630 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 260 1600 0 0 {name=l260 lab=VSS}
+T {reference diode, 19 units} 200 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1600 0 0 {name=MNDI1 l=2u w=0.541u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1570 0 0 {name=l261 lab=N1}
+C {lab_pin.sym} 460 1600 0 0 {name=l262 lab=ND}
+C {lab_pin.sym} 500 1630 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 500 1600 0 0 {name=l264 lab=VSS}
+T {cut off by DT1, x1.15} 440 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1570 0 0 {name=l265 lab=ND}
+C {lab_pin.sym} 700 1600 0 0 {name=l266 lab=DT1B}
+C {lab_pin.sym} 740 1630 0 0 {name=l267 lab=N1}
+C {lab_pin.sym} 740 1600 0 0 {name=l268 lab=VSS}
+T {DT1 switch in the drain} 680 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MRF l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 0 {name=l269 lab=VDDD}
+C {lab_pin.sym} 940 1600 0 0 {name=l270 lab=VBP}
+C {lab_pin.sym} 980 1630 0 0 {name=l271 lab=ND}
+C {lab_pin.sym} 980 1600 0 0 {name=l272 lab=VDDD}
+T {IREF unit from VBP, 10 uA} 920 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MPT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l273 lab=VDDD}
+C {lab_pin.sym} 1180 1600 0 0 {name=l274 lab=DT1}
+C {lab_pin.sym} 1220 1630 0 0 {name=l275 lab=DT1B}
+C {lab_pin.sym} 1220 1600 0 0 {name=l276 lab=VDDD}
+T {DT1 inverter, minimum} 1160 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1600 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1570 0 0 {name=l277 lab=DT1B}
+C {lab_pin.sym} 1420 1600 0 0 {name=l278 lab=DT1}
+C {lab_pin.sym} 1460 1630 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 1460 1600 0 0 {name=l280 lab=VSS}
+T {DT1 inverter} 1400 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1600 0 0 {name=MPT2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1570 0 0 {name=l281 lab=VDDD}
+C {lab_pin.sym} 1660 1600 0 0 {name=l282 lab=DT2}
+C {lab_pin.sym} 1700 1630 0 0 {name=l283 lab=DT2B}
+C {lab_pin.sym} 1700 1600 0 0 {name=l284 lab=VDDD}
+T {DT2 inverter, minimum} 1640 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l285 lab=DT2B}
+C {lab_pin.sym} -20 1800 0 0 {name=l286 lab=DT2}
+C {lab_pin.sym} 20 1830 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 20 1800 0 0 {name=l288 lab=VSS}
+T {DT2 inverter} -40 1860 0 0 0.2 0.2 {}
