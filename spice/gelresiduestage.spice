@@ -38,7 +38,8 @@ xrdbuf rdline rdgate VDDD VSS sg13g2_buf_4
 xready rdline cdrdy VREFP VCM VDDA VDDD VSS drive_ready
 
 * cut-off clock and amplifier
-xcutoff rp rn start crst RITC_EN DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3 vbn vbp integ VDDD VSS cutoff_clock
+xcutoff rp rn start crst RITC_EN DT_TRIM0 DT_TRIM1 DT_TRIM2 DT_TRIM3 vbn vbp ramp VDDD VSS cutoff_clock
+xreplica start crst ramp integ resv vbn VREFP VREFN VCM VDDA VDDD VSS fia_replica
 xfia topp topn VOUTP VOUTN integ rstout resv VCM VDDA VSS fia
 
 * wire estimates, about 0.15 fF per um of minimum-width metal
@@ -58,6 +59,7 @@ cw_th5 th5 VSS 4f
 cw_rp rp VSS 5f
 cw_rn rn VSS 5f
 cw_integ integ VSS 10f
+cw_ramp ramp VSS 3f
 cw_voutp VOUTP VSS 15f
 cw_voutn VOUTN VSS 15f
 
