@@ -8,7 +8,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 
 * 0, 0, +100 mV, -200 mV, +170 mV, -375 mV
 vinp srcp 0 pwl(

@@ -12,7 +12,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.60000 26n 0.60000

@@ -9,7 +9,7 @@
 .include $ROOT/spice/logic_power.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.75000 16n 0.75000 16.05n 0.45000 26n 0.45000

@@ -9,7 +9,7 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .tran 100p 663n
 
 .control

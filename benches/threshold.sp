@@ -8,7 +8,7 @@
 .include $ROOT/benches/supplies.spice
 .param vtc_code=8 dt_code=8 ritc=1
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 
 * 50 ohm differential source
 rsp srcp VINP 25
