@@ -64,7 +64,7 @@ let tiemax = 0
 let codeerr = 0
 let late = 0
 let decided_max = 0
-echo vin_mv code tres_ps expected_ps error_ps decided_after_tip_ps
+echo vin_mv code code_at_strobe tres_ps expected_ps error_ps decided_after_tip_ps
 foreach level -375 -260 -240 -160 -152 -148 -140 -60 -52 -48 -40 -20 0 20 40 48 52 60 140 148 152 160 240 260 375
   alterparam vin = $level
   reset
@@ -126,7 +126,7 @@ foreach level -375 -260 -240 -160 -152 -148 -140 -60 -52 -48 -40 -20 0 20 40 48 
   if after gt decided_max
     let decided_max = after
   end
-  echo $level $&code $&tres $&want $&err $&after
+  echo $level $&code $&early $&tres $&want $&err $&after
   destroy all
 end
 echo tres_error_ps_max = $&errmax
