@@ -22,12 +22,12 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=Y}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
 T {W 2u: small drop in the discharge path} 280 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2 l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=Y}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=S}
 C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VSS}
-T {W 4u L 1u: the longer device has the lower threshold, so it keeps its overdrive at the 0.43 V top plate at slow} 520 -70 0 0 0.2 0.2 {}
+T {W 2.0u L 0.5u: small gate charge on the top plate} 520 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=S}
 C {lab_pin.sym} 720 30 0 0 {name=l14 lab=VSS}
