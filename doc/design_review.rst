@@ -2,9 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it
-and who worked concrete cases through it by hand. A second reading of the
-plan added the cases R2-1 to R2-4. Each row gives the failing case, how much
-it costs, what we changed, and the bench or test that now covers it.
+and who worked concrete cases through it by calculation. A second reading of
+the plan added the cases R2-1 to R2-4. After the first landing, its netlists,
+benches and waveforms were read again and single blocks rerun (cases 12 to
+28), the second plan was read against those records (cases 29 to 33), and
+the harmonics of the landed THD runs were taken apart (cases 34 and 35).
+Each row gives the failing case, how much it costs, what we changed, and the
+bench or test that now covers it. Where a case is still open, the row says
+so and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +147,173 @@ it costs, what we changed, and the bench or test that now covers it.
        VTCs start is now a row of its own.
      - cdac_half block bench (rows bottom_settling_code and
        bottom_settling_spare)
+   * - 12
+     - The FIA's cascodes (52 and 64 um) and the CDAC's drivers (12 to 32
+       um) were single fingers, where the PSP cards give a fraction of
+       the real current, so the FIA's gain and THD rested on the
+       artefact.
+     - Blocks every FIA row
+     - Every finger is 10 um or less. The FIA was re-sized and re-biased,
+       the CDAC drivers split into fingers.
+     - tests/test_netlists.py reads every leaf netlist; fia block bench
+       rows
+   * - 13
+     - The FIA's compression came from its output stack: cascodes with 20
+       mV of Vds margin and cut-off switches that dropped 40 to 55 mV.
+     - Blocks thd
+     - The cut-off acts on the cascode gates, and the cascodes keep their
+       margin at +/-100 mV per side.
+     - fia block bench (rows fia_gain, fia_thd)
+   * - 14
+     - The stage gain was 3.98, 1.76 and 3.57 at typ, slow and fast,
+       because the window followed IREF R C and not the FIA's gm.
+     - Blocks function and every THD row at slow
+     - The window ends when a replica of the FIA half-cell, started with
+       the FIA, has discharged RAMP from VREFP to VCM.
+     - conversion bench (row stage_gain), fia and fia_replica block
+       benches
+   * - 15
+     - The TVC reached its output through two series PMOS at a slow node,
+       so dt had a dead zone near 22 ps and DT_TRIM moved it only from
+       0.86 to 1.05 of mid.
+     - Blocks ritc_improvement, dt_error, thd
+     - One cascoded current steered by one switch pair into a node
+       coupled to RAMP, a geometric DT_TRIM law of about 7.2 % steps. Q
+       still rounds off below about 20 ps of Tres and carries a fixed
+       charge of 2.1 to 2.6 fC.
+     - cutoff_clock block bench (rows dt_trim_step, dt_trim_step_min,
+       dt_trim_span_low, dt_trim_span_high, dt_symmetry, dt_offset)
+   * - 16
+     - DONE waited for the AND of the residue edges, so START came 3.65
+       ns after CLK rise at slow.
+     - Blocks cutoff_margin and function at slow
+     - DECIDED follows the earlier of P tap 3 and N tap 3 by an arbiter
+       time, and START follows the dummy unit's ready edge.
+     - phase_gen block bench, conversion bench (row cutoff_margin)
+   * - 17
+     - The residue generator's extension taps were faster than the flash
+       taps, so Td depended on the code, and its bench judged Tres
+       against the intended code.
+     - Blocks dt per code and thd at large residues
+     - One-hot transmission-gate selectors on delayed copies of taps
+       loaded as flash taps, and the bench judges against the flash's own
+       code.
+     - residue_gen block bench (rows tres_error, flash_codes)
+   * - 18
+     - VBN, VBP and VBNV carried no decoupling, and VBNV jumped 35 mV
+       when the VTCs started.
+     - Costs threshold_error and dt margin
+     - 1 pF of cap_cmim on each line.
+     - conversion bench
+   * - 19
+     - At slow the VTC's input device was near cut-off at the low top
+       plate of the end codes, and the end thresholds moved by tens of
+       millivolts.
+     - Blocks threshold_error, function at slow
+     - See the vtc block bench and its row; the threshold bench locates
+       every threshold over the whole range.
+     - vtc block bench, threshold bench
+   * - 20
+     - The logic's bridges delayed by 0.449 ns at every corner and drove
+       the CDAC's switch gates with no output resistance.
+     - Breaks the rule on ideal elements between blocks, understates
+       power
+     - Standard-cell buffers on every bridge, bridge delays measured per
+       corner, the synthesised logic's power from the flow added to the
+       power bench.
+     - logic_delay bench (rows logic_delay_rise, logic_delay_fall),
+       conversion_control bench (row cosim), tests/test_netlists.py, flow
+       (row logic_power)
+   * - 21
+     - Only 11 nets between blocks carried a wire estimate.
+     - Optimistic timing and power
+     - An estimate on every net between blocks in gelresiduestage.spice.
+     - read in the netlist
+   * - 22
+     - Two warm-up conversions left the stage unsettled: the window
+       drifted by 2.3 % over 24 conversions.
+     - Blocks thd, ritc_improvement, dt_per_code
+     - The posts print the window drift between repeated inputs as a
+       figure of its own. What makes the stage start settled is not found
+       yet.
+     - conversion and thd benches (rows settled_conversion, settled_thd)
+   * - 23
+     - The threshold bench gave each threshold levels at +/-20 mV only,
+       so a larger error was never located.
+     - Blocks threshold_error
+     - Each threshold is fitted from the comparator margins over levels
+       spread across the range.
+     - threshold bench, tests on a 30 mV error
+   * - 24
+     - Four mutations of the measurement code survived every test.
+     - Costs trust in every figure
+     - Tests on synthetic tables: the worst cut-off in both orders, a
+       sine of known amplitude and THD with wrong warm-up residues, and
+       an FIA input that changes after START.
+     - pytest
+   * - 25
+     - The row dt_trim_step bounded only the largest step.
+     - A gate that cannot fail for its fault
+     - Rows on the span and the smallest step.
+     - cutoff_clock block bench
+   * - 26
+     - The crossed-CDAC fault reran the 27-level conversion bench.
+     - Costs CI time
+     - The fault aims at the four-level codes bench.
+     - faults in CI (row codes)
+   * - 27
+     - reltol 1e-3 moved a residue by 0.45 %, against 0.18 % for -55 dB.
+     - The THD figure may be the simulator's
+     - Not built: the recorded comparison at reltol 1e-3 and 1e-4 at
+       typical.
+     - none yet
+   * - 28
+     - The noise bench held INTEG at VDDA and left out the output reset
+       and the next stage.
+     - Costs the stretch noise row's truth
+     - The output-reset and next-stage kT/C terms are added. The FIA's
+       operating point is the new cut-off's.
+     - noise bench
+   * - 29
+     - Input L of 0.5 um gave 164 fF a side and an attenuation of 0.68.
+     - Blocks stage_gain and the timing
+     - Input L from gm per unit of input capacitance at slow.
+     - fia block bench
+   * - 30
+     - A static replica reads gm 7 to 44 % high against the floating FIA
+       at slow.
+     - Blocks stage_gain at slow
+     - The replica is dynamic, with its own reservoir at the FIA's ratio,
+       started with the FIA.
+     - fia_replica block bench (row replica_startup), conversion bench
+   * - 31
+     - The slow window did not close before CLK fall, and no fixed delay
+       covered the CDAC drive at every corner.
+     - Blocks cutoff_margin at slow
+     - START from the dummy unit, tnom from the replica.
+     - cdac_half bench (row drive_ready), conversion bench (row
+       cutoff_margin)
+   * - 32
+     - The thresholds moved by 50 mV or more at slow and fast.
+     - Blocks threshold_error and function at fast
+     - Kvtc and Tu from the same cell type on the same current.
+     - vtc block bench, threshold bench
+   * - 33
+     - The run list counted 788 whole-stage conversions.
+     - Costs design time, a 2-core machine would not finish
+     - Trim in 30 levels in three batches side by side, the CDAC fault on
+       the codes bench. The THD benches still run 66 conversions in one
+       deck.
+     - CI wall time in the README
+   * - 34
+     - RITC took 3.5 dB off H3 but added 12.6 dB of H2.
+     - Blocks thd_typical and ritc_improvement
+     - dt is equal for +Tres and -Tres within 0.1 ps of Tres, and the thd
+       post prints H2 and H3 apart.
+     - cutoff_clock bench (row dt_symmetry), thd bench
+   * - 35
+     - The bins next to fs/2 sat at -55 to -58 dB, a memory of the
+       previous conversion.
+     - Costs SNDR margin
+     - The thd post prints the largest bin that is no harmonic.
+     - thd bench
