@@ -21,8 +21,8 @@ TEST_AMPLITUDE = 0.04
 MID_CODE = 8
 PROBE_STEP = 4
 DT_STEP = 1.08
-THRESHOLD_OFFSETS = (-0.015, -0.005, 0.005, 0.015)
-PROBE_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+THRESHOLD_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
+PROBE_OFFSETS = (-0.045, -0.015, 0.015, 0.045)
 COMPRESSION_LEVELS = (-0.04, -0.024, -0.008, 0.008, 0.024, 0.04)
 LEVEL_BUDGET = 30
 
@@ -64,8 +64,9 @@ def threshold_span(inputs, codes):
 
 
 def probe_code():
-    """Second VTC_TRIM code. It is fixed, so that its batch needs no result of another."""
-    return MID_CODE + PROBE_STEP
+    """Second VTC_TRIM code. It is fixed, so that its batch needs no result of another, and
+    below mid, where the VTC runs slower and the thresholds close in."""
+    return MID_CODE - PROBE_STEP
 
 
 def vtc_slope(span_mid, span_probe):

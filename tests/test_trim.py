@@ -14,12 +14,12 @@ class Stage:
         self.span, self.a3, self.b_mid, self.gain = span, a3, b_mid, gain
 
     def thresholds(self, vtc):
-        scale = self.span * 1.0404 ** -(vtc - 8)
+        scale = self.span * 1.0404 ** (vtc - 8)
         return [t * scale for t in (-0.25, -0.15, -0.05, 0.05, 0.15, 0.25)]
 
     def transfer(self, x, dt, ritc, vtc=8):
         # the RITC term follows Kvtc, the inverse of the span's trim law
-        b = self.b_mid * 1.08 ** (dt - 8) * 1.0404 ** (vtc - 8) if ritc else 0.0
+        b = self.b_mid * 1.08 ** (dt - 8) * 1.0404 ** -(vtc - 8) if ritc else 0.0
         return self.gain * (x + b * x * abs(x) + self.a3 * x**3)
 
     def measure(self, levels, vtc, dt, ritc):
@@ -52,12 +52,14 @@ def test_backend_code_round_trip():
 
 
 def test_vtc_code_centres_thresholds():
+    # ramps of 20 and 30 mV spacing place each threshold within 10 and 15 mV,
+    # about two codes of this stage's 4 % law
     stage = Stage(span=1.08)
     result = trim.procedure(stage.batches)
-    expected = 8 + math.log(1.08) / math.log(1.0404)
-    assert abs(result["vtc_code"] - expected) <= 1
+    expected = 8 - math.log(1.08) / math.log(1.0404)
+    assert abs(result["vtc_code"] - expected) <= 2.1
     narrow = trim.procedure(Stage(span=0.94).batches)
-    assert narrow["vtc_code"] < 8 < result["vtc_code"]
+    assert result["vtc_code"] < 8 < narrow["vtc_code"]
 
 
 def test_dt_code_nulls_third_harmonic():
