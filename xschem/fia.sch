@@ -115,7 +115,7 @@ C {lab_pin.sym} 1060 750 0 1 {name=l61 lab=INTB}
 C {lab_pin.sym} 1020 720 0 0 {name=l62 lab=INTEG}
 C {lab_pin.sym} 1060 690 0 1 {name=l63 lab=VDDA}
 C {lab_pin.sym} 1060 720 0 1 {name=l64 lab=VDDA}
-T {INTEG inverter} 1000 780 0 0 0.2 0.2 {}
+T {integrate inverter} 1000 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 720 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 690 0 1 {name=l65 lab=INTB}
 C {lab_pin.sym} 1540 720 0 0 {name=l66 lab=INTEG}
@@ -234,11 +234,11 @@ C {lab_pin.sym} 3100 1440 0 0 {name=l140 lab=RSTG}
 C {lab_pin.sym} 3140 1470 0 1 {name=l141 lab=VCM}
 C {lab_pin.sym} 3140 1440 0 1 {name=l142 lab=VSS}
 T {as MRSP} 3080 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3640 1440 0 0 {name=CLP model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 1440 0 0 {name=CLP model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 1410 0 1 {name=l143 lab=OUTP}
 C {lab_pin.sym} 3640 1470 0 1 {name=l144 lab=VSS}
 T {load trim, sets the gain against the replica's C_RAMP} 3600 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLN model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLN model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l145 lab=OUTN}
 C {lab_pin.sym} 0 1830 0 1 {name=l146 lab=VSS}
 T {as CLP} -40 1860 0 0 0.2 0.2 {}

@@ -362,9 +362,9 @@ meas tran tr75 when rdiff=0.2 fall=2
 meas tran tr65 when rdiff=0.05 fall=2
 meas tran vxh find v(xrep0.xh) at=11.9n
 meas tran vxl find v(xrep0.xl) at=11.9n
-meas tran iaf avg i(vddaf0) from=14n to=20n
-meas tran iar avg i(vddar0) from=8n to=18n
-meas tran idd avg i(vddd0) from=8n to=18n
+meas tran iaf avg i(vddaf0) from=7.5n to=17.5n
+meas tran iar avg i(vddar0) from=7.5n to=17.5n
+meas tran idd avg i(vddd0) from=7.5n to=17.5n
 
 * held residues: top plates before START, next stage after CLK fall
 meas tran yp0 find v(hp0) at=17.6n

@@ -5,8 +5,8 @@
 .param slow = {vdd < 1.17 ? 1 : 0}
 .param fast = {vdd > 1.23 ? 1 : 0}
 .param tstart = {slow ? 2.9n : fast ? 1.6n : 2.0n}
-.param t1 = 3n
-.param t2 = 12n
+.param t1 = 40n
+.param t2 = 50n
 .param qinj = 1f
 
 * supplies, references and IREF come up together at power-up
@@ -67,7 +67,7 @@ xnsn0 outn0 ngn0 hn0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xncn0 hn0 vcm cap_cmim w=12.6u l=12.6u m=1
 cwn0 outn0 0 15f
 .save v(xrep0.rampb) v(hp0) v(hn0) v(inp0) v(inn0) v(integ0) v(ramp0) v(xrep0.rampb) v(xrep0.xh) v(xrep0.xl) v(outp0) v(outn0) i(vddaf0) i(vddar0) i(vddd0) v(clk)
-.tran 5p 20n
+.tran 5p 58n
 
 .control
 set num_threads=1
@@ -80,10 +80,9 @@ meas tran trise2 when v(integ0)=0.6 rise=2
 meas tran tfall2 when v(integ0)=0.6 fall=2
 meas tran tclk1 when v(clk)=0.6 fall=1
 meas tran tclk2 when v(clk)=0.6 fall=2
-meas tran tcross1 when v(ramp0,xrep0.rampb)=0 fall=1
-meas tran tcross2 when v(ramp0,xrep0.rampb)=0 fall=2
-meas tran rampup find v(ramp0) at={t1 + 0.2n}
-meas tran rampbup find v(xrep0.rampb) at={t1 + 0.2n}
+let rdiff = v(ramp0) - v(xrep0.rampb)
+meas tran tcross1 when rdiff=0 fall=1 td=40n
+meas tran tcross2 when rdiff=0 fall=1 td=50n
 
 let window_first_ns = (tfall1 - trise1) * 1e9
 let window_second_ns = (tfall2 - trise2) * 1e9
@@ -91,14 +90,12 @@ let cutoff_margin_first_ns = (tclk1 - tfall1) * 1e9
 let cutoff_margin_second_ns = (tclk2 - tfall2) * 1e9
 let crossing_lag_first_ps = (tfall1 - tcross1) * 1e12
 let crossing_lag_ps = (tfall2 - tcross2) * 1e12
-let precharge_first_mv = (rampup - rampbup) * 1e3
 echo window_first_ns = $&window_first_ns
 echo window_second_ns = $&window_second_ns
 echo cutoff_margin_first_ns = $&cutoff_margin_first_ns
 echo cutoff_margin_second_ns = $&cutoff_margin_second_ns
 echo crossing_lag_first_ps = $&crossing_lag_first_ps
 echo crossing_lag_ps = $&crossing_lag_ps
-echo precharge_first_mv = $&precharge_first_mv
 .endc
 
 .end
