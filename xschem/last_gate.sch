@@ -36,7 +36,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l17 lab=VDDD}
 C {lab_pin.sym} 940 0 0 0 {name=l18 lab=YB}
 C {lab_pin.sym} 980 30 0 0 {name=l19 lab=Y1}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=VDDD}
-T {three stages cover the arbiter's decision time} 1000 -70 0 0 0.2 0.2 {}
+T {five stages cover the arbiter's decision time, input buffers included} 1000 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=Y1}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=YB}
@@ -52,13 +52,33 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l29 lab=Y2}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=Y1}
 C {lab_pin.sym} 1700 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l33 lab=VDDD}
 C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=Y2}
-C {lab_pin.sym} 1940 30 0 0 {name=l35 lab=Y}
+C {lab_pin.sym} 1940 30 0 0 {name=l35 lab=Y3}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=Y3}
 C {lab_pin.sym} 2140 0 0 0 {name=l38 lab=Y2}
 C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 2180 0 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l41 lab=VDDD}
+C {lab_pin.sym} -20 200 0 0 {name=l42 lab=Y3}
+C {lab_pin.sym} 20 230 0 0 {name=l43 lab=Y4}
+C {lab_pin.sym} 20 200 0 0 {name=l44 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 170 0 0 {name=l45 lab=Y4}
+C {lab_pin.sym} 220 200 0 0 {name=l46 lab=Y3}
+C {lab_pin.sym} 260 230 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 260 200 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=MP6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 170 0 0 {name=l49 lab=VDDD}
+C {lab_pin.sym} 460 200 0 0 {name=l50 lab=Y4}
+C {lab_pin.sym} 500 230 0 0 {name=l51 lab=Y}
+C {lab_pin.sym} 500 200 0 0 {name=l52 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 170 0 0 {name=l53 lab=Y}
+C {lab_pin.sym} 700 200 0 0 {name=l54 lab=Y4}
+C {lab_pin.sym} 740 230 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 740 200 0 0 {name=l56 lab=VSS}
