@@ -269,7 +269,7 @@ C {lab_pin.sym} 3140 1770 0 1 {name=l157 lab=VDDD}
 C {lab_pin.sym} 3100 1800 0 0 {name=l158 lab=VREFP}
 C {lab_pin.sym} 3140 1830 0 1 {name=l159 lab=X1}
 C {lab_pin.sym} 3140 1800 0 1 {name=l160 lab=VSS}
-T {clamps X1 near 0.4 V so the tail never drops out} 3080 1860 0 0 0.2 0.2 {}
+T {clamps X1 near 0.3 V so the tail never drops out} 3080 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1800 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1830 0 1 {name=l161 lab=STARTB}
 C {lab_pin.sym} 3620 1800 0 0 {name=l162 lab=START}
