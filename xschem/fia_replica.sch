@@ -347,25 +347,13 @@ C {lab_pin.sym} 1580 2550 0 1 {name=l209 lab=PRE}
 C {lab_pin.sym} 1540 2520 0 0 {name=l210 lab=RSTB}
 C {lab_pin.sym} 1580 2490 0 1 {name=l211 lab=VDDD}
 C {lab_pin.sym} 1580 2520 0 1 {name=l212 lab=VDDD}
-T {precharge until START} 1520 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2520 0 0 {name=MPCPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 2550 0 1 {name=l213 lab=PRE}
-C {lab_pin.sym} 2060 2520 0 0 {name=l214 lab=START}
-C {lab_pin.sym} 2100 2490 0 1 {name=l215 lab=VDDD}
-C {lab_pin.sym} 2100 2520 0 1 {name=l216 lab=VDDD}
-T {nand pmos} 2040 2580 0 0 0.2 0.2 {}
+T {precharge until RST falls, so the charge that the cut-off clock adds before START stays on RAMP} 1520 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2520 0 0 {name=MPCNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 2490 0 1 {name=l217 lab=PRE}
 C {lab_pin.sym} 2580 2520 0 0 {name=l218 lab=RSTB}
-C {lab_pin.sym} 2620 2550 0 1 {name=l219 lab=MPC_m}
+C {lab_pin.sym} 2620 2550 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2620 2520 0 1 {name=l220 lab=VSS}
-T {nand stack} 2560 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 2520 0 0 {name=MPCNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 2490 0 1 {name=l221 lab=MPC_m}
-C {lab_pin.sym} 3100 2520 0 0 {name=l222 lab=START}
-C {lab_pin.sym} 3140 2550 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 3140 2520 0 1 {name=l224 lab=VSS}
-T {nand stack} 3080 2580 0 0 0.2 0.2 {}
+T {inverter} 2560 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 2520 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 2550 0 1 {name=l225 lab=PREB}
 C {lab_pin.sym} 3620 2520 0 0 {name=l226 lab=PRE}
