@@ -55,8 +55,8 @@ stage: all
 # production procedure at every corner at once, then the committed tables
 trim: all
 	rm -rf build/trim && mkdir -p build/trim
-	TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim
-	python3 -m gelres.trimtable build/trim
+	TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim --out build/trim_runs; \
+	  status=$$?; python3 -m gelres.trimtable build/trim && exit $$status
 
 # bridge delays of the conversion control at every corner, rewrites spice/logic_delay.spice
 logic-delay: venv
