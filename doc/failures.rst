@@ -139,14 +139,128 @@ Start-up
 Cut-off clock dt too small and flat
    dt at Tres = 40 ps is 10.7 ps against about 20 ps, and DT_TRIM moves it
    by only 0.92 to 1.04 of mid. The TVC's switch gates have 30 to 50 ps
-   edges and 28 unit drains sit on the steering node. Not fixed in this
-   cut.
+   edges and 28 unit drains sit on the steering node. The cut-off clock was
+   rebuilt as a charge source into the replica's RAMP (see Cut-off clock).
+
+Td lines coupled through their load
+   With starved delay cells in Td, the selected copy was 20 ps slower and
+   Tres came out 0.82 of nominal. Td is built from plain inverters with
+   L = 0.5 um now.
+
+Selector too slow near a tie
+   With Td of 366 ps, P0's transmission gate was still half on when P0's
+   copy arrived 5 ps after the decision, for -24 ps of Tres. Td is about
+   500 ps at typical now.
+
+Half delay's slow output edge
+   It moved the next stage's delay and gave a -7 ps Tres offset at 0 mV.
+   The half delay is an inverter pair and a 12-unit delay cell, so its edge
+   is like every other tap's, and the offset is -0.17 ps.
+
+Arbiter load depends on the winner
+   The leading chain was slower a tap, and end-code Tres was 8 % short.
+   Input buffers in each comparator and matching dummies bring the error to
+   0.7 ps at typical and 1.2 ps at slow.
+
+Longer VTC input device
+   At L = 1 um the vtc bench showed Kvtc 11 % lower, but the stage's front
+   end showed 0.46 ps/mV instead of 0.84. Reverted, and the cause is not
+   found, so the vtc bench does not represent the stage yet.
+
+Decision strobe early
+   With buffered arbiters, the code read at DECIDED was 2 at D = +3. Two
+   more stages in last_gate fix +/-375 mV at every corner; 260 mV is still
+   late at typical and slow.
+
+Kvtc/Tu does not track
+   Kvtc/Tu is 0.98, 1.26 and 0.79 of its design value at typical, slow and
+   fast, because Kvtc goes as g/I^2 of a weakly degenerated input whose
+   current follows Vth, while Tu has a fixed part. The thresholds spread
+   with it. A degenerated differential pair per VTC pair is the planned
+   fix and is not built.
 
 VTCs precharged before the residue edges were out
    With VTCEN falling at a fixed time, late rising edges in the chains were
    overtaken by the falling ones at slow. The strobe LAST is now the AND of
    the residue edges RP and RN, so DONE, the VTC precharge and START all
    follow the residue generator at every corner.
+
+Cut-off clock
+-------------
+
+XOR drive of the steering pair
+   With XOR and XNOR gates of matched edges driving the pair, Q stayed at 0
+   up to 40 ps of Tres and reached 1.16 fC at 80 ps against about 2.1 fC,
+   because 35 to 55 ps edges never overlapped inside the series stack. The
+   first and the second edge are now detected apart, and the second is
+   delayed by about 40 ps, which leaves a fixed charge of 2.1 to 2.6 fC on
+   every conversion.
+
+Switch wells on the steering node
+   They loaded the node, which moved 0.35 V, and the charge stored there
+   went to the dump, a 40 ps dead zone. The wells are at VDDD.
+
+Two-level steering
+   With the XOR built into the current path, the idle branches drained into
+   Y below threshold, and Q fell from 2.76 fC at 0 ps to 2.44 fC at 40 ps.
+   Dropped for one switch pair.
+
+Trim switches in weak-inversion sources
+   A 3 mV drop cut the switched parts by 11 %, and the steps ran from 5.9 to
+   9.3 %. The switches sit in the drains now, and the steps are 6.2 to
+   7.6 % over the corners.
+
+Reference mirror at L = 1 um
+   In weak inversion the drain voltage difference gave 36 % more current a
+   unit. L = 2 um fixed it.
+
+Steering node swing
+   The node rose 0.26 V at fast while both switches were briefly off at the
+   end of the pulse. 30 fF on the node holds it to 94 to 106 mV.
+
+FIA and its replica
+-------------------
+
+Comparator of the replica too slow
+   Its tail dropped into triode whenever its output was pulled low, and its
+   mirror restarted from zero current, so the window was 1.54 ns against a
+   crossing near 0.9 ns at typical, and at slow it never crossed (fia block
+   bench). A clamp on the first stage, a one-unit bleed on the mirror diode
+   and a latch fed straight from the first stage bring the lag from the
+   crossing to INTEG's fall to 0.34 ns at typical and 0.54 ns at slow.
+
+Start kick on RAMP
+   Turning on the cascode gates pushed RAMP up by 35 to 57 mV against a
+   0.2 V swing. RAMP is now compared with RAMPB, precharged to VREFN, which
+   takes the same kick, so dt = Q / (2 I_replica).
+
+Slow GN driver
+   The PMOS passing VCN had its well at VDDA, so GN rose slowly and pulled
+   the reservoir's bottom plate to -0.2 V in the first conversion. It has
+   its own well at VCN now.
+
+Input devices in triode under the cascodes
+   With VCN at 0.75 V the input NMOS had 80 mV of Vds, and the replica's
+   output conductance (38 uS) added 12 % of current over RAMP's swing. VCN
+   is 0.82 V and VCP 0.45 V.
+
+Gain not tracking at slow
+   The fixed lag from the crossing to the cut-off does not scale with tnom,
+   so with INTEG rising at START the gain was 4.14 at typical and 3.64 at
+   slow. INTEG now rises one gate after the replica starts, and a 25 fF
+   load trim per side gives 4.14, 3.77 and 3.97 (fia block bench).
+
+Cut-off clock's charge lost to the precharge
+   In the first wired stage the replica held RAMP at VREFP until START,
+   while the residue edges, and with them the TVC's charge, come about
+   0.5 ns earlier, so the precharge took the charge and RITC added about
+   1 ps (trim bench, typical). The precharge now ends when RST falls, and
+   RITC adds 4.3 to 4.8 ps at +/-40 mV at mid codes.
+
+Operating point at slow
+   The wired stage's operating point failed at slow ("Transient op failed,
+   timestep too small"). Every whole-stage deck now carries rshunt = 1e12,
+   as the trim decks did.
 
 Logic and simulators
 --------------------
