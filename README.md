@@ -11,12 +11,22 @@ integration time compensation, RITC).
 ```
 VINP/VINN -> bootstrap x2 -> cdac_half x2 -- top plates --+--> fia --> VOUTP/VOUTN (next stage)
                                  ^                        |     ^
-                                 | HI/LO drive            v     | INTEG
+              standard cells --- | HI/LO drive            v     | INTEG
                     conversion_control (SV) <-- flash <-- vtc x2
-                                                   |
-                                          residue_gen -> cutoff_clock (D2S, TVC, VTC2)
-CLK -> phase_gen            bias: IREF = (VREFP - VREFN)/R, VBN, VBP, VBNV (VTC_TRIM)
+                       |                           |
+                 drive_ready (CDRDY)      residue_gen -> cutoff_clock (D2S, TVC) --charge--> RAMP
+                       v                                                                    |
+CLK -> phase_gen -> START ------------------------------------------------> fia_replica ----+
+                            bias: IREF = (VREFP - VREFN)/R, VBN, VBP, VBNV (VTC_TRIM)
 ```
+
+The integration window starts at START and ends when a replica of the FIA's
+half-cell, started with the FIA on inputs VCM +/- 12.5 mV, has brought RAMP
+down to RAMPB, so the window follows the FIA's gm and the stage gain holds
+over the corners. The cut-off clock adds a charge proportional to abs(Tres)
+to RAMP before START, which lengthens the window by dt. START follows a
+dummy CDAC unit, driven through the same standard cells as the real unit
+lines, once its plate has settled.
 
 ## Results
 
@@ -75,17 +85,20 @@ make stage    # whole stage at typical: codes, residues and THD
 make test     # measurement and trim tests, and the logic testbench
 ```
 
-The first command runs for about 55 minutes on one thread. Other targets:
+Both commands build what they need first, the Python venv in `build/venv`
+included. The first runs for about 55 minutes on one thread. Other targets:
 `make netlist` (xschem leaves to SPICE), `make rtl`, `make flow`
-(the conversion control through the stock flow) and `make trim` (the production
-procedure at every corner, which rewrites `trim/codes.csv`). CI runs `.ci/run`.
+(the conversion control through the stock flow), `make trim` (the production
+procedure at every corner, which rewrites `trim/codes.csv`) and
+`make logic-delay` (the bridge delays of the logic at every corner, which
+rewrites `spice/logic_delay.spice`). CI runs `.ci/run`.
 
 ## Where things are
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one schematic each |
-| `spice/` | The levels above the leaves: `flash.spice`, `gelresiduestage.spice`, and the d_cosim wrapper of the logic |
+| `spice/` | The levels above the leaves: `flash.spice`, `gelresiduestage.spice`, the d_cosim wrapper of the logic with its standard-cell buffers, and the logic's generated bridge delays and power |
 | `rtl/` | `conversion_control.sv` and its vector wrapper for d_cosim |
 | `benches/` | Whole-stage and front-end benches, `benches/blocks/` the block benches |
 | `gelres/` | Measurement code (THD, cubic fit, thresholds, conversion judgement) and the trim procedure |
