@@ -57,8 +57,24 @@ VCMB overlapped the code drive
    unsettled at START at slow. A weak regenerative hold, a strong park PMOS
    and wider drivers bring that to 0.32 mV.
 
-FIA
----
+Wide CDAC devices
+   The bottom-plate drivers and the booster inverters had single fingers of
+   12 to 32 um, past the range where the kit's PSP cards hold. Split into
+   fingers of 9 um or less, the drivers got stronger, and the bottom plates
+   settle to 0.0099 % of their step by the VTC start at typical (0.016 %
+   before), 0.044 % at fast (cdac_half block bench).
+
+Block bench without an operating point
+   With standard cells driving the unit lines, the cdac_half bench's
+   operating point failed ("Transient op failed, timestep too small") at
+   typical. With rshunt = 1e12 and KLU it converges.
+
+Dummy unit fired early
+   The first drive_ready sensed its dummy plate with short inverters and
+   rose 40 to 53 ps before the full-scale residue had settled within
+   0.5 mV, at every corner. Two long-channel stages (0.6 um, then 0.5 um)
+   put it 94 to 118 ps after, and the row drive_ready holds it there.
+
 
 Sources floating between integrations
    With switches between the inverters' sources and the reservoir, the
@@ -130,6 +146,16 @@ tnom of 0.75 ns in the stage
    The cut-off clock gave 1.0 ns in its block bench but 0.754 ns on the bias
    block's VBP line, which left the stage gain at 2.6. Four ramp units in
    place of six give a 1.04 ns window and a stage gain of 3.75 at typical.
+
+Window 24% longer with VBP decoupled
+   With 1 pF on each bias line, the integration window went from 1.07 ns to
+   1.32 ns at typical and the stage gain to 4.84, so the conversion bench
+   counted two errors at the full-scale levels. With only VBP's capacitor
+   taken out again, the window was back at 1.07 to 1.13 ns (codes bench,
+   typical). The ramp current of that window comes from VBP, and the
+   window had been tuned in the stage with VBP undecoupled, where the
+   ramp's own switching kicked the line. The window now comes from the FIA
+   replica and no longer hangs on VBP.
 
 Start-up
    The first conversion after start-up gave 234 mV for +375 mV where later
@@ -291,6 +317,15 @@ Whole-stage runs past 30 minutes
    77 s instead of 178 s, and the residue moved by 0.8 mV in 179 mV. We
    keep XSPICE's trtol of 1: with the option xtrtol = 7 the run took 44 s,
    but the integration window moved by 18 ps and the residue by 6 mV.
+
+Ideal bridges around the logic
+   The logic's input bridge delayed every edge by 0.449 ns at every corner,
+   and its output bridge drove the CDAC's switch drivers with no output
+   resistance. The bridges now read and drive only standard cells, and the
+   input bridge adds what the gated AND2 takes beyond that chain, measured
+   at each corner by the logic_delay bench: 26, 42 and 16 ps rising at
+   typical, slow and fast. DONE to the unit lines then takes 0.12 to
+   0.22 ns in the conversion_control bench, against 0.5 ns before.
 
 Bit order through d_cosim
    The Icarus shim hands the first d_cosim node over as the most significant
