@@ -30,41 +30,39 @@ lines, once its plate has settled.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one
-`signoff run signoff/gelresiduestage.toml` of commit 6261920 in a clean clone
-under `.ci/run` on 2026-12-20. The conversion bench at slow and the step bench
-were read again from that run's tables with the later window measurement of
-`gelres/stage.py`, which no longer drops a conversion whose integration runs
-past CLK fall. Rows that miss stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no block is drawn yet), from the
+one `.ci/run` of commit fd51bf5 in a clean clone on 2026-12-20, which ran
+`signoff run signoff/gelresiduestage.toml`. The trim codes are the
+procedure's at typical (VTC_TRIM 4, DT_TRIM 15) and mid codes at slow and
+fast, where the procedure stops. Rows that miss stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical, conversion errors | 0 | 0 | | | met |
-| function, conversion errors | 0 | 0 | 16 | 4 | missed |
-| stage gain (own row) | 3.6 to 4.4 | 3.98 | 1.76 | 3.57 | missed |
-| cut-off before CLK fall (own row) | 0.5 ns or more | 1.07 ns | -0.49 ns | 2.17 ns | missed |
-| residue THD, RITC on | -55 dB | -43.96 dB | +12.09 dB | -44.15 dB | missed |
-| residue THD, RITC off (stretch) | -55 dB | -46.39 dB | | | missed |
-| RITC improvement | 6 dB or more | -2.43 dB | | | missed |
-| thd_mismatch, worst of 20 samples | -52 dB | | -10.46 dB | | missed |
-| threshold_error, worst of 20 samples | 25 mV | | not located | | missed |
-| power | 2 mW | 1.22 mW | | | met |
-| IREF loop phase margin | 60 degrees | 65.7 | 64.7 | 69.1 | met |
-| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 180 | 173 | 196 | met |
-| bottom plates to VCM at VTC start, code units (own row) | 0.1 % | 0.016 % | 0.004 % | 0.060 % | met |
+| function, conversion errors | 0 | 0 | 1 | 4 | missed |
+| residue THD, RITC on (thd, thd_typical) | -55 dB | -62.33 dB | +5.32 dB | -62.28 dB | met at typ and fast |
+| residue THD, stretch | -60 dB | -62.33 dB | +5.32 dB | -62.28 dB | printed |
+| residue THD, RITC off (stretch) | -55 dB | -54.39 dB | | | printed |
+| RITC improvement | 6 dB or more | 7.94 dB | | | met |
+| thd_mismatch, worst of 20 samples | -52 dB | | -38.96 dB | | missed |
+| threshold_error, worst of 20 samples | 25 mV | | 58.8 mV over 12 samples, 8 not located | | missed |
+| dt_error | 10 % | 47.9 % | stops | stops | missed |
+| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.67 mW | | | met |
+| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | met |
+| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172 | 163 | 195 | printed |
+| stage gain (own row) | 3.6 to 4.4 | 4.32 | 3.45 | 3.92 | missed |
+| cut-off before CLK fall (own row) | 0.5 ns or more | 1.35 ns | -0.13 ns | 2.26 ns | missed |
+| window drift between repeated inputs, conversion and thd (own rows) | 0.1 % | 0.33 %, 0.50 % | 0.51 %, 0.43 % | 0.16 %, 0.21 % | missed |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| routed logic: setup, hold slack, violations | 0 ns, 0 ns, 0 | 0.054 ns, 0.073 ns, 0 | | | met |
 
-In that run the trim bench stopped at every corner on its second batch, whose
-operating point failed at VTC_TRIM = 12. Its decks now carry rshunt = 1e12,
-which let that operating point converge in a separate run, so dt_error and the
-committed codes have no figure here yet.
-
-The threshold bench could not place the thresholds at slow, because in every
-sample at least one lay more than 20 mV from its ideal, outside the three
-levels the bench gives it.
-At slow the cut-off comes after CLK fall, and the thresholds spread with
-Kvtc, so the codes and the THD fail there. The model, the drawn core and the
+In the THD runs at typical, H2 and H3 are -66.4 and -66.2 dB with RITC on,
+and -81.0 and -54.5 dB with RITC off, and the largest other bin is
+-75.8 dB (bin 26). At slow the thresholds sit within about 40 mV of zero at
+mid trim codes, so the 80 mVpp sine crosses into codes +1 and -1 and the
+record's THD is meaningless there. The block rows (FIA, replica, cut-off
+clock, residue generator, CDAC, logic delays) are met at every corner, but
+kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against 0.96 to 1.04. The model, the drawn core and the
 datasheet are not built yet.
 
 ## Sign-off
@@ -110,11 +108,13 @@ rewrites `spice/logic_delay.spice`). CI runs `.ci/run`.
 
 ## CPU
 
-One whole-stage conversion costs about 35 s of one thread (two conversions and
-the operating point took 77 s, and the 27-conversion bench about 16 minutes).
-That is more than twice the plan's 15 s, so one sign-off run takes about 90
-minutes on 8 cores, with the THD benches (66 conversions, about 40 minutes
-each) and the trim bench (about 55 conversions in four batches) the longest.
-In the run above the spec check took 3900 s and the planted faults 939 s, so
-`.ci/run` took about 85 minutes on 8 cores, against the 30 minutes we aim at
-and within CI's 120-minute limit.
+One whole-stage conversion now costs about 40 s of one thread with the
+standard cells around the logic, the dummy unit and the replica in place
+(six conversions and the operating point of the codes bench took 261 s at
+typical), and 47 s in the CI run above, where every core was busy. That is
+above the plan's 25 s. The THD benches still run 66 conversions in one deck
+(about 50 minutes each in that run), the trim bench runs its three batches
+side by side (41 conversions a corner), and the crossed-unit fault reruns
+only the six-conversion codes bench. `.ci/run` took 96 minutes (the spec check 5451 s, the faults 296 s) on
+8 cores, against the 30 minutes we aim at and within CI's 120-minute limit.
+A machine with 2 cores would not finish it within that limit.
