@@ -203,8 +203,9 @@ so and signoff/pending holds it.
      - VBN, VBP and VBNV carried no decoupling, and VBNV jumped 35 mV
        when the VTCs started.
      - Costs threshold_error and dt margin
-     - 1 pF of cap_cmim on each line.
-     - conversion bench
+     - 1 pF of cap_cmim on each line. The probe of each line within a
+       conversion (under 5 mV) is not built yet.
+     - none yet; the whole-stage benches run with the capacitors
    * - 19
      - At slow the VTC's input device was near cut-off at the low top
        plate of the end codes, and the end thresholds moved by tens of

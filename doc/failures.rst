@@ -200,7 +200,8 @@ Decision strobe early
 
 Kvtc/Tu does not track
    Kvtc/Tu is 0.98, 1.26 and 0.79 of its design value at typical, slow and
-   fast, because Kvtc goes as g/I^2 of a weakly degenerated input whose
+   fast in a vtc block bench run made while the fix was tried (1.10, 1.33
+   and 0.92 in the CI run of commit fd51bf5), because Kvtc goes as g/I^2 of a weakly degenerated input whose
    current follows Vth, while Tu has a fixed part. The thresholds spread
    with it. A degenerated differential pair per VTC pair is the planned
    fix and is not built.
