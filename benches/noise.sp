@@ -7,12 +7,11 @@ vcm vcm 0 0.6
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
 vinteg integ 0 {vdd}
-vresv resv 0 {vdd}
+vresv resv 0 0
 vrst rstout 0 0
 vsample topsw 0 0
 vvcm vcmab 0 {vdd}
 
-* The reservoir is held by its recharge switches (RESV high), so .noise has a DC path.
 * Inductors give the floating top plates their DC level, and ideal 1 F caps carry the AC drive.
 xcp vcm vss topp topsw vcmab vcmab vss vss vss vss vss vss vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
 xcn vcm vss topn topsw vcmab vcmab vss vss vss vss vss vss vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
@@ -25,6 +24,10 @@ cin driven topn 1
 vfp topp fiap 0
 vfn topn fian 0
 xfia fiap fian outp outn integ rstout resv vcm vdda vss fia
+
+* The reservoir floats during integration, recharged to VDDA, so its common mode settles where the
+* nmos and pmos halves carry the same current. A source across it gives .noise that operating point.
+vreservoir xfia.rt xfia.rb {vdd}
 
 * output currents sensed into VCM and turned into voltages by noiseless 1 ohm transresistances
 vsp outp vcm 0
