@@ -39,12 +39,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=TOPSW}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VSS}
 T {wider side: ENB must fall fast} 480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MT3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=T_bot}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=T_enb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=VDDA}
-T {kicks the cap bottom to VDDA, fingered for less drain C} 1000 60 0 0 0.2 0.2 {}
+T {weak pull-up: a slow kick lets TOPG follow it, so the precharge PMOS is not overstressed} 1000 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MT4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=T_bot}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=T_enb}
