@@ -272,8 +272,12 @@ so and signoff/pending holds it.
      - The noise bench held INTEG at VDDA and left out the output reset
        and the next stage.
      - Costs the stretch noise row's truth
-     - The output-reset and next-stage kT/C terms are added. The FIA's
-       operating point is the new cut-off's.
+     - The output-reset and next-stage kT/C terms are added. The new FIA
+       has no boosted gate in its signal path (its cut-off is at the
+       cascode gates, which INTEG high sets to VCN and VCP as in the
+       window). The reservoir floats on a source of VDDA, so the nmos and
+       pmos halves carry the same current (345 uA at typical, where the
+       fia block bench reads 200 to 255 uA in the window).
      - noise bench
    * - 29
      - Input L of 0.5 um gave 164 fF a side and an attenuation of 0.68.

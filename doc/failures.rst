@@ -41,6 +41,18 @@ VCM switches without overdrive at slow
    passes VCM (top plate, bottom plates, FIA output reset) now has a
    cap-kick boosted gate, kept within VCM + 1.2 V.
 
+Top-plate booster's precharge PMOS overstressed
+   The kick inverter raised the boost cap's top by 0.6 V within about
+   20 ps, before TOPG followed through the pass PMOS, so the precharge
+   PMOS saw 1.65 V from gate to drain at fast (cdac_half block bench).
+   A 1 um pull-up in the kick inverter slows the kick, which TOPG now
+   follows, and that device sees 1.26 V. The top plate's switch has
+   nanoseconds to close, so nothing else moved. The VCMA and VCMB
+   boosters still reach 1.54 and 1.43 V at fast, because their kicks
+   must settle the bottom plates within about 100 ps of VCMB: a 18 um
+   pull-up there left 1.5 % of the step unsettled, and wider pass devices
+   only added load (0.23 % unsettled).
+
 Booster deadlocked at slow
    The booster's pass gate was pulled towards VCM by an NMOS gated from
    VDDA with only 0.54 V of gate drive. A regenerative pull gated by the
@@ -156,6 +168,14 @@ Window 24% longer with VBP decoupled
    window had been tuned in the stage with VBP undecoupled, where the
    ramp's own switching kicked the line. The window now comes from the FIA
    replica and no longer hangs on VBP.
+
+Noise bench operating point
+   With RESV high in DC, the recharge switches held the reservoir and the
+   nmos half carried 302 uA against 192 uA in the pmos half, the rest
+   flowing into the output source. During the window the reservoir floats,
+   so both halves carry the same current. The bench now floats the
+   reservoir on a source of VDDA (345 uA a half at typical, FIA noise
+   91.7 uVrms, total 172.7 uVrms).
 
 Start-up
    The first conversion after start-up gave 234 mV for +375 mV where later
