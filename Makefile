@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim venv stdcell logic-delay
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record
 
 all: netlist rtl venv stdcell
 
@@ -46,11 +46,38 @@ test: netlist rtl venv
 	python3 -m pytest -q tests
 	$(MAKE) logic
 
-# whole stage at typical: the conversion bench lists each level's code and
-# residue, the THD bench gives the figure (about 40 minutes on one core)
+# whole stage at typical: the codes bench lists each level's code and
+# residue, the THD bench gives the figure (four ngspice runs side by side)
 stage: all
 	signoff sim signoff/gelresiduestage.toml conversion --corner typ
 	signoff sim signoff/gelresiduestage.toml thd --corner typ
+
+# THD records at typical, each written to build/records. Each split run takes four
+# threads, so run nothing else meanwhile.
+THD_RUN := signoff sim signoff/gelresiduestage.toml thd --corner typ
+THD_FOLDER := spec/thd/typ
+RELTOL_4 := method=gear reltol=1e-4 klu rshunt=1e12
+
+# the four 16-sample decks against one 66-conversion deck (about an hour of one thread)
+thd-split-record: all
+	THD_DECKS=1 $(THD_RUN) --out build/thd_single
+	$(THD_RUN) --out build/thd_split
+	python3 -m gelres.thdrecord build/records/thd_split.md "one deck of 66" build/thd_single/$(THD_FOLDER) \
+	  "four decks of 18" build/thd_split/$(THD_FOLDER)
+
+# THD at reltol 1e-3, the benches' setting, against 1e-4
+reltol-record: all
+	$(THD_RUN) --out build/thd_reltol3
+	THD_OPTIONS="$(RELTOL_4)" $(THD_RUN) --out build/thd_reltol4
+	python3 -m gelres.thdrecord build/records/reltol.md "reltol 1e-3" build/thd_reltol3/$(THD_FOLDER) \
+	  "reltol 1e-4" build/thd_reltol4/$(THD_FOLDER)
+
+# THD at the trtol of 1 that ngspice forces with XSPICE devices, against xtrtol 7
+xtrtol-record: all
+	$(THD_RUN) --out build/thd_xtrtol1
+	THD_XTRTOL=7 $(THD_RUN) --out build/thd_xtrtol7
+	python3 -m gelres.thdrecord build/records/xtrtol.md "trtol 1" build/thd_xtrtol1/$(THD_FOLDER) \
+	  "xtrtol 7" build/thd_xtrtol7/$(THD_FOLDER)
 
 # production procedure at every corner at once, then the committed tables
 trim: all

@@ -19,7 +19,7 @@ THD_CYCLES = 31
 THD_SAMPLES = 64
 
 
-def check_trim(folder):
+def check_trim(folder, log="run.log"):
     """The deck must have run with its corner's codes from trim/codes.csv."""
     from .trimbench import committed_codes
 
@@ -28,7 +28,7 @@ def check_trim(folder):
         raise BenchDataError("SIGNOFF_CORNER is not set")
     used = {}
     try:
-        with open(os.path.join(folder, "run.log")) as handle:
+        with open(os.path.join(folder, log)) as handle:
             for line in handle:
                 words = line.split()
                 if len(words) == 3 and words[0] in ("trim_vtc", "trim_dt") and words[1] == "=":
@@ -36,7 +36,7 @@ def check_trim(folder):
     except OSError as error:
         raise BenchDataError(f"cannot read run.log ({error})") from error
     if len(used) != 2:
-        raise BenchDataError("run.log does not give the trim codes used")
+        raise BenchDataError(f"{log} does not give the trim codes used")
     if (used["trim_vtc"], used["trim_dt"]) != committed_codes(corner):
         raise BenchDataError(f"the deck ran with codes {used}, not those of {corner} in trim/codes.csv")
 
@@ -94,13 +94,31 @@ def report_conversion(folder, name="conversion"):
         print(f"conversion: dt per code not measured: {error}", file=sys.stderr)
 
 
-def report_thd(folder, name="thd"):
-    time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS + ["xdut.integ"])
-    check_trim(folder)
-    records = conversions(time, columns)
-    if len(records) < THD_SAMPLES + WARM_UP:
-        raise BenchDataError(f"{len(records)} conversions, {THD_SAMPLES} needed after the warm-up")
-    residues = [record["vout"] for record in records[-THD_SAMPLES:]]
+def thd_records(folder, names, logs=None):
+    """Records of the decks of one THD run, each deck's warm-ups first."""
+    logs = logs or [f"{name}.log" for name in names]
+    measured = THD_SAMPLES // len(names)
+    runs = []
+    for name, log in zip(names, logs):
+        time, columns = load_table(os.path.join(folder, f"{name}.txt"), STAGE_COLUMNS + ["xdut.integ"])
+        check_trim(folder, log)
+        records = conversions(time, columns)
+        if len(records) < measured + WARM_UP:
+            raise BenchDataError(f"{name}: {len(records)} conversions, {measured} needed after the warm-up")
+        runs.append(records[-(measured + WARM_UP):])
+    return runs
+
+
+def settled_order(runs):
+    """Records from each deck's last warm-up on, ordered by their place in their own deck, so
+    that window_drift compares an input's earliest conversion after start-up with its latest."""
+    tagged = [(place, record) for records in runs for place, record in enumerate(records[WARM_UP - 1:])]
+    return [record for _, record in sorted(tagged, key=lambda item: item[0])]
+
+
+def report_thd_decks(folder, names, logs=None):
+    runs = thd_records(folder, names, logs)
+    residues = [record["vout"] for records in runs for record in records[WARM_UP:]]
     print(f"thd_db = {spectrum.thd_db(residues, THD_CYCLES):.2f}")
     print(f"h2_db = {spectrum.harmonic_db(residues, THD_CYCLES, 2):.2f}")
     print(f"h3_db = {spectrum.harmonic_db(residues, THD_CYCLES, 3):.2f}")
@@ -108,7 +126,10 @@ def report_thd(folder, name="thd"):
     print(f"spur_bin = {spur_bin}")
     print(f"spur_db = {spur_db:.2f}")
     print(f"residue_amplitude_mv = {500 * (max(residues) - min(residues)):.1f}")
-    print_drift(records)
+    try:
+        print(f"window_drift_pct = {100 * window_drift(settled_order(runs)):.3f}")
+    except BenchDataError as error:
+        print(f"window drift not measured: {error}", file=sys.stderr)
 
 
 def report_steps(folder):
@@ -151,8 +172,8 @@ def report_threshold(folder):
     print(f"error_mv = {thresholds.worst_error(located) * 1e3:.2f}")
 
 
-REPORTS = {"conversion": report_conversion, "codes": lambda folder: report_conversion(folder, "codes"), "thd": report_thd, "thd_off": lambda folder: report_thd(folder, "thd_off"), "steps": report_steps,
-           "power": check_trim, "threshold": report_threshold}
+REPORTS = {"conversion": report_conversion, "codes": lambda folder: report_conversion(folder, "codes"),
+           "steps": report_steps, "power": check_trim, "threshold": report_threshold}
 
 
 def main(argv):

@@ -69,12 +69,11 @@ def check_log(path, name):
                 raise BenchDataError(f"{name}: {line.strip()}")
 
 
-def start_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist):
-    """Write the deck of a warm-up at 0 V and then the levels, and start ngspice on it."""
+def start_deck(folder, name, text):
+    """Write a deck as NAME.sp and start ngspice on it, logging to NAME.log."""
     spiceinit(folder)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck([0.0] * WARM_UP + list(levels), vtc_code, dt_code, ritc, header, netlist, f"{name}.txt"))
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     log = open(os.path.join(folder, f"{name}.log"), "w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
@@ -82,14 +81,33 @@ def start_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist):
     return process, log
 
 
-def finish_batch(folder, name, levels, started):
-    """Wait for a batch and return one record a level."""
+def finish_deck(folder, name, started):
+    """Wait for a deck and fail on a non-zero exit or an error in its log."""
     process, log = started
     code = process.wait()
     log.close()
     if code != 0:
         raise BenchDataError(f"{name}: ngspice exited with {code}, see {name}.log")
     check_log(os.path.join(folder, f"{name}.log"), name)
+
+
+def stop_decks(started):
+    for process, log in started:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
+def start_batch(folder, name, levels, vtc_code, dt_code, ritc, header, netlist):
+    """Write the deck of a warm-up at 0 V and then the levels, and start ngspice on it."""
+    text = deck([0.0] * WARM_UP + list(levels), vtc_code, dt_code, ritc, header, netlist, f"{name}.txt")
+    return start_deck(folder, name, text)
+
+
+def finish_batch(folder, name, levels, started):
+    """Wait for a batch and return one record a level."""
+    finish_deck(folder, name, started)
     time, columns = load_table(os.path.join(folder, f"{name}.txt"), COLUMNS)
     records = conversions(time, columns)[WARM_UP:]
     if len(records) != len(levels):
@@ -103,8 +121,4 @@ def run_batches(folder, names, batches, header, netlist):
     try:
         return [finish_batch(folder, name, batch[0], run) for name, batch, run in zip(names, batches, started)]
     finally:
-        for process, log in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+        stop_decks(started)

@@ -235,7 +235,7 @@ def test_decode_twos_complement():
 def test_post_fails_on_missing_table(tmp_path, monkeypatch, capsys):
     from gelres import post
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "thd"]) == 1
+    assert post.main(["post", "codes"]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
@@ -449,9 +449,8 @@ def thd_case(tmp_path, warm_up_residue):
 def test_thd_report_on_a_known_sine(tmp_path, monkeypatch, capsys, warm_up_residue):
     from gelres import post
     thd_case(tmp_path, warm_up_residue)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    assert post.main(["post", "thd"]) == 0
+    post.report_thd_decks(str(tmp_path), ["thd"], ["run.log"])
     out = figures(capsys.readouterr().out)
     assert out["thd_db"] == pytest.approx(-60.0, abs=0.1)
     assert out["h3_db"] == pytest.approx(-60.0, abs=0.1)
