@@ -1,4 +1,4 @@
-* gelresiduestage step bench: nine held inputs from -40 to +40 mV after two warm-ups
+* gelresiduestage step bench: nine held inputs from -40 to +40 mV after one warm-up
 
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/conversion_control.spice
@@ -11,19 +11,19 @@
 .option method=gear reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.58000 26n 0.58000
-+ 26.05n 0.62000 36n 0.62000 36.05n 0.58500 46n 0.58500 46.05n 0.61500 56n 0.61500
-+ 56.05n 0.59000 66n 0.59000 66.05n 0.61000 76n 0.61000 76.05n 0.59500 86n 0.59500
-+ 86.05n 0.60500 96n 0.60500 96.05n 0.60000
++ 0n 0.60000 6n 0.60000 6.05n 0.58000 16n 0.58000
++ 16.05n 0.62000 26n 0.62000 26.05n 0.58500 36n 0.58500 36.05n 0.61500 46n 0.61500
++ 46.05n 0.59000 56n 0.59000 56.05n 0.61000 66n 0.61000 66.05n 0.59500 76n 0.59500
++ 76.05n 0.60500 86n 0.60500 86.05n 0.60000
 + )
 vinn srcn 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.62000 26n 0.62000
-+ 26.05n 0.58000 36n 0.58000 36.05n 0.61500 46n 0.61500 46.05n 0.58500 56n 0.58500
-+ 56.05n 0.61000 66n 0.61000 66.05n 0.59000 76n 0.59000 76.05n 0.60500 86n 0.60500
-+ 86.05n 0.59500 96n 0.59500 96.05n 0.60000
++ 0n 0.60000 6n 0.60000 6.05n 0.62000 16n 0.62000
++ 16.05n 0.58000 26n 0.58000 26.05n 0.61500 36n 0.61500 36.05n 0.58500 46n 0.58500
++ 46.05n 0.61000 56n 0.61000 56.05n 0.59000 66n 0.59000 66.05n 0.60500 76n 0.60500
++ 76.05n 0.59500 86n 0.59500 86.05n 0.60000
 + )
 
-.tran 100p 117n
+.tran 100p 107n
 
 .control
 set num_threads=1

@@ -17,6 +17,7 @@ from .waveform import BenchDataError, crossings, load_table, sample
 STAGE_COLUMNS = ["clk", "d0", "d1", "d2", "nextp", "nextn", "srcp", "srcn"]
 THD_CYCLES = 31
 THD_SAMPLES = 64
+STEPS_WARM_UP = 1   # 20 mismatch samples at slow make this the costliest bench
 
 
 def check_trim(folder, log="run.log"):
@@ -55,10 +56,10 @@ def classify(vin):
     raise BenchDataError(f"input {vin * 1e3:.1f} mV is none of the bench's levels")
 
 
-def print_drift(records):
+def print_drift(records, warm_up=WARM_UP):
     """Window drift from the last warm-up conversion on, a figure of its own."""
     try:
-        print(f"window_drift_pct = {100 * window_drift(records[WARM_UP - 1:]):.3f}")
+        print(f"window_drift_pct = {100 * window_drift(records[warm_up - 1:]):.3f}")
     except BenchDataError as error:
         print(f"window drift not measured: {error}", file=sys.stderr)
 
@@ -135,7 +136,7 @@ def report_thd_decks(folder, names, logs=None):
 def report_steps(folder):
     time, columns = load_table(os.path.join(folder, "steps.txt"), STAGE_COLUMNS + ["xdut.integ", "fia_in"])
     check_trim(folder)
-    records = conversions(time, columns)[WARM_UP:]
+    records = conversions(time, columns)[STEPS_WARM_UP:]
     fia_in = [float(np.interp(start - 50e-12, time, columns["fia_in"])) for start in windows(records, "start")]
     vout = [r["vout"] for r in records]
     vin = [r["vin"] for r in records]
@@ -145,7 +146,7 @@ def report_steps(folder):
     amplitude = 0.5 * abs(fia_in[top] - fia_in[bottom]) * 0.04 / (0.5 * (vin[top] - vin[bottom]))
     print(f"thd_fit_db = {cubic.thd_db(coefficients, amplitude):.2f}")
     print(f"fia_gain = {coefficients[1]:.3f}")
-    print_drift(conversions(time, columns))
+    print_drift(conversions(time, columns), STEPS_WARM_UP)
 
 
 def report_threshold(folder):

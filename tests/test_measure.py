@@ -461,11 +461,12 @@ def test_thd_report_on_a_known_sine(tmp_path, monkeypatch, capsys, warm_up_resid
 
 def test_steps_report_reads_the_fia_input_before_start(tmp_path, monkeypatch, capsys):
     from gelres import cubic, post
-    inputs = [0.0, 0.0, -0.04, 0.04, -0.03, 0.03, -0.02, 0.02, -0.01, 0.01, 0.0]
+    inputs = [0.0, -0.04, 0.04, -0.03, 0.03, -0.02, 0.02, -0.01, 0.01, 0.0]
     fia_in = [0.8 * vin for vin in inputs]
     gain, a3 = 5.0, -40.0
     residues = [gain * (x + a3 * x**3) for x in fia_in]
-    stage_table(tmp_path, "steps", [0] * 11, residues, inputs, [2e-9] * 11, [1e-9] * 11, fia_in=fia_in)
+    residues[0] = 0.3
+    stage_table(tmp_path, "steps", [0] * 10, residues, inputs, [2e-9] * 10, [1e-9] * 10, fia_in=fia_in)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     assert post.main(["post", "steps"]) == 0
