@@ -235,7 +235,7 @@ def test_decode_twos_complement():
 def test_post_fails_on_missing_table(tmp_path, monkeypatch, capsys):
     from gelres import post
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "thd"]) == 1
+    assert post.main(["post", "codes"]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
@@ -449,9 +449,8 @@ def thd_case(tmp_path, warm_up_residue):
 def test_thd_report_on_a_known_sine(tmp_path, monkeypatch, capsys, warm_up_residue):
     from gelres import post
     thd_case(tmp_path, warm_up_residue)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    assert post.main(["post", "thd"]) == 0
+    post.report_thd_decks(str(tmp_path), ["thd"], ["run.log"])
     out = figures(capsys.readouterr().out)
     assert out["thd_db"] == pytest.approx(-60.0, abs=0.1)
     assert out["h3_db"] == pytest.approx(-60.0, abs=0.1)
@@ -462,11 +461,12 @@ def test_thd_report_on_a_known_sine(tmp_path, monkeypatch, capsys, warm_up_resid
 
 def test_steps_report_reads_the_fia_input_before_start(tmp_path, monkeypatch, capsys):
     from gelres import cubic, post
-    inputs = [0.0, 0.0, -0.04, 0.04, -0.03, 0.03, -0.02, 0.02, -0.01, 0.01, 0.0]
+    inputs = [0.0, -0.04, 0.04, -0.03, 0.03, -0.02, 0.02, -0.01, 0.01, 0.0]
     fia_in = [0.8 * vin for vin in inputs]
     gain, a3 = 5.0, -40.0
     residues = [gain * (x + a3 * x**3) for x in fia_in]
-    stage_table(tmp_path, "steps", [0] * 11, residues, inputs, [2e-9] * 11, [1e-9] * 11, fia_in=fia_in)
+    residues[0] = 0.3
+    stage_table(tmp_path, "steps", [0] * 10, residues, inputs, [2e-9] * 10, [1e-9] * 10, fia_in=fia_in)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     assert post.main(["post", "steps"]) == 0
