@@ -12,9 +12,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim venv stdcell logic-delay
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay layout pictures
 
-all: netlist rtl venv stdcell
+all: netlist rtl venv stdcell layout
 
 venv: $(VENV)/.installed
 
@@ -88,3 +88,23 @@ logic: build/rtl/conversion_control_tb.vvp
 # Routed on the stock flow, runs in build/flow
 flow:
 	flow/run_flow.sh
+
+# Drawn core
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN := fia cutoff_clock fia_replica
+
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+# Magic reports a script error and still exits 0, so the log is read. EXTBlock is then
+# added over the rppd bodies, which Magic's GDS leaves out.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -q "Error parsing" build/layout/$*.log || { grep "Error parsing" build/layout/$*.log; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# layout pictures for the documents
+pictures: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/layout_$$cell.png; done
