@@ -58,10 +58,6 @@ cw_th4 th4 VSS 4f
 cw_th5 th5 VSS 4f
 cw_rp rp VSS 5f
 cw_rn rn VSS 5f
-cw_integ integ VSS 10f
-cw_ramp ramp VSS 3f
-cw_voutp VOUTP VSS 15f
-cw_voutn VOUTN VSS 15f
 
 * unit drive, across both CDAC halves
 cw_hi0 hi0 VSS 15f
