@@ -13,11 +13,11 @@ set left {
     {MI2   nmos 2   0.13 1 INTB INTEG VSS VSS}
     {MI3   nmos 2   0.13 1 INTD VDDA INTEG VSS}
     {MI4   pmos 4   0.13 1 INTD VSS INTEG VDDA}
+    {MRSP  nmos 2   0.13 1 OUTP RSTG VCM VSS}
     {MGN1  pmos 4   0.13 4 GN INTB VCN VCN}
     {MGN2  nmos 4   0.13 1 GN INTB VSS VSS}
     {MGP1  pmos 4   0.13 2 GP INTD VDDA VDDA}
     {MGP2  nmos 4   0.13 2 GP INTD VCP VSS}
-    {MRSP  nmos 2   0.13 1 OUTP RSTG VCM VSS}
     {MNCP  nmos 5   0.13 4 OUTP GN NCP VSS}
     {MPCP  pmos 5   0.13 4 OUTP GP PCP RT}
 }
@@ -57,8 +57,9 @@ set right {
 
 lassign [core::mos_row fia [concat $left $pair $right] 2.0] row_end row_top
 
-# the two input nets sit between the reservoir plates' tracks, away from the outputs
-set order {VSS RB INP INN RT NCP NCN PCP PCN OUTP OUTN GN GP VCM VDDA VCN VCP
+# the two input nets sit between the reservoir plates' tracks, away from the outputs, and
+# each cascode gate line lies between quiet supplies
+set order {VSS RB INP INN RT NCP NCN PCP PCN OUTP OUTN VCN GN VDDA GP VCP VCM
            RESV RESVB INTEG INTB INTD RSTOUT RSTG R_enb R_top R_bot R_pg R_mid}
 set base [expr {$row_top + 1.0}]
 set upper [expr {$base + [llength $order] * 0.7 + 5.0}]
