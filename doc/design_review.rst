@@ -235,8 +235,12 @@ so and signoff/pending holds it.
        drifted by 2.3 % over 24 conversions.
      - Blocks thd, ritc_improvement, dt_per_code
      - The posts print the window drift between repeated inputs as a
-       figure of its own. What makes the stage start settled is not found
-       yet.
+       figure of its own. The drift comes from the FIA's and the
+       replica's cascode-gate dividers, which start up to 22 mV off their
+       level under cycling and settle with 5 to 15 ns (a 24-conversion
+       deck at typical). Initial conditions in the deck do not hold, as
+       the dividers relax before the first CLK edge. A lower divider
+       impedance is not built, so the rows stay open.
      - conversion and thd benches (rows settled_conversion, settled_thd)
    * - 23
      - The threshold bench gave each threshold levels at +/-20 mV only,
@@ -265,9 +269,12 @@ so and signoff/pending holds it.
    * - 27
      - reltol 1e-3 moved a residue by 0.45 %, against 0.18 % for -55 dB.
      - The THD figure may be the simulator's
-     - Not built: the recorded comparison at reltol 1e-3 and 1e-4 at
-       typical.
-     - none yet
+     - ``make reltol-record`` runs the split THD bench at both
+       settings. Its reltol 1e-4 half did not finish within the bench's
+       time-out on a shared machine, so no figure is recorded yet. A
+       looser truncation error (xtrtol = 7) was recorded against trtol 1
+       and moved THD from -62.3 to -53.3 dB, so the benches keep trtol 1.
+     - make reltol-record, make xtrtol-record
    * - 28
      - The noise bench held INTEG at VDDA and left out the output reset
        and the next stage.
@@ -307,8 +314,10 @@ so and signoff/pending holds it.
      - The run list counted 788 whole-stage conversions.
      - Costs design time, a 2-core machine would not finish
      - Trim in 30 levels in three batches side by side, the CDAC fault on
-       the codes bench. The THD benches still run 66 conversions in one
-       deck.
+       the codes bench, the THD benches as four 16-sample decks side by
+       side, the step bench with one warm-up. A conversion still costs 40
+       to 50 s against the 25 s planned, so a 2-core machine would not
+       finish.
      - CI wall time in the README
    * - 34
      - RITC took 3.5 dB off H3 but added 12.6 dB of H2.

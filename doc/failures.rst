@@ -226,6 +226,37 @@ Kvtc/Tu does not track
    with it. A degenerated differential pair per VTC pair is the planned
    fix and is not built.
 
+VTC pair, tried and not taken into the stage
+   A degenerated pair (a tail from VBNV on each side, two rppd units
+   between the sources, each side discharging its own ramp) first gave
+   Kvtc/Tu of 0.83, 0.81 and 0.90 of typical at typ, slow and fast,
+   because the delay cell's starved device runs in triode and Tu follows
+   its input edge. With a trip inverter skewed high, so that the ramp's
+   swing follows the pmos threshold as the delay cells do, it gave 0.99,
+   1.03 and 1.01 in a vtc bench that steps the top plates at the stage's
+   time, and the nominal threshold bench located every threshold within
+   18.5, 19.1 and 32.5 mV. Its narrow tails (W 2 um) lose the end codes,
+   though: the pair deviates from a straight line by 113 mV at +/-400 mV at
+   typ and 237 mV at slow, the codes bench at typ gave one error at
+   -375 mV, and the trim procedure then picked DT_TRIM 3 at typ (dt at full
+   residue -1.6 ps against a 4.2 ps target) and 10 at fast, and stopped at
+   slow, where RITC showed no effect at DT_TRIM 8. Tails of W 4 um cut the
+   deviation to 47 and 171 mV but put Kvtc/Tu at 1.13 at typ. The stage
+   keeps the single-ended VTCs until the pair holds its end codes.
+
+Stage Kvtc three times the block bench's
+   This is the cause behind "Kvtc of 1.39 ps/mV in the stage" and "Longer
+   VTC input device". In the stage the top plates settle about 0.15 ns
+   after VTCEN, and a VTC's source node follows with a time constant set
+   by the drain capacitance of its tail (0.36 ns with the pair's first,
+   wide tails), taking its charge from the ramp node. With 14.5 mV on the
+   plates, a plate step that ended 0.13 ns before the ramp started gave
+   46.5 ps of output difference, against 15.2 ps with 5 ns between them.
+   The vtc block bench holds its plates from the start, so it reads a
+   Kvtc that the stage does not see. Narrow tails and a precharge held
+   about 0.35 ns after EN brought the pair's stage Kvtc within 2 to 6 % of
+   its block bench's.
+
 VTCs precharged before the residue edges were out
    With VTCEN falling at a fixed time, late rising edges in the chains were
    overtaken by the falling ones at slow. The strobe LAST is now the AND of
@@ -297,6 +328,24 @@ Gain not tracking at slow
    slow. INTEG now rises one gate after the replica starts, and a 25 fF
    load trim per side gives 4.14, 3.77 and 3.97 (fia block bench).
 
+Window drift after start-up
+   The window at a held 0 V input read 893.8 ps in the first conversion,
+   then 751.3, 753.6 and 754.8 ps, and 754.0 to 755.2 ps from the fourth
+   conversion on (typical). The replica's cascode-gate dividers VCN and
+   VCP start 18 and 17 mV away from their level under cycling, because
+   the gate drivers take charge from them every conversion, and settle
+   with 5 to 7 ns. The FIA's own VCN and VCP start 22 and 13 mV off and
+   settle with 10 to 15 ns. VBN and VBP add 0.5 mV with about 35 ns.
+   Setting initial conditions on the four divider nodes only moved the
+   first measured window from -0.45 % to -0.2 %, because the dividers
+   relax to their DC level before the first CLK edge. A lower divider
+   impedance or a follower is the fix, and is not built.
+
+VBN and VBNV move within a conversion
+   They move by 9.2 mV against the plan's 5 mV (VBP 1.1 mV) with 1 pF on
+   each. Less decoupling would settle them faster after start-up but make
+   this worse, so the bias block is unchanged.
+
 Cut-off clock's charge lost to the precharge
    In the first wired stage the replica held RAMP at VREFP until START,
    while the residue edges, and with them the TVC's charge, come about
@@ -348,6 +397,18 @@ Ideal bridges around the logic
    typical, slow and fast. DONE to the unit lines then takes 0.12 to
    0.22 ns in the conversion_control bench, against 0.5 ns before.
 
+THD with a looser truncation error
+   The single 66-conversion THD bench at typical with xtrtol = 7 gave
+   -53.3 dB (H2 -55.9 dB, window drift 0.83 %) against -62.3 dB at the
+   trtol of 1 that ngspice forces with XSPICE devices, and its windows at a
+   held input scattered by 0.7 % from one conversion to the next. It
+   halves the cost of a conversion, so we keep trtol 1 and pay for it.
+
+THD at reltol 1e-4 past the time-out
+   The split THD bench at reltol 1e-4 reached 16 of its 18 conversions a
+   deck in the bench's 30 minutes on a shared machine, so the comparison
+   with 1e-3 has no figure yet.
+
 Bit order through d_cosim
    The Icarus shim hands the first d_cosim node over as the most significant
    bit, so the wrapper's vectors use ascending ranges.
@@ -359,3 +420,44 @@ Bit order through d_cosim
 ngspice control language
    ``<`` inside ``let`` is read as input redirection. Comparisons use
    ``lt`` and ``gt``.
+
+Layout
+------
+
+Guard ring too close to the gates
+   With the generator's bottom gate contact turned off, its pSD came within
+   0.3 um of the gates (81 pSD.i and pSD.j errors). Gate contacts are drawn
+   at both ends, and only the ring's top is left open for the gate.
+
+Source and drain bars on short devices
+   On 1 um single-finger devices, and on the cut-off clock's 0.5 um
+   multi-finger nmos, the bars overlapped (M2.b) and shorted NP and ND to
+   VSS. The bars sit at mid height split between the strips, and the short
+   devices are drawn without a ring, their sources leaving downwards.
+
+Resistors missing in LVS
+   Magic's GDS carries no EXTBlock over rppd, so LVS found no resistor in
+   the layout. A KLayout step adds it.
+
+FIA gain lost on the extracted netlist
+   The extracted FIA gave 3.13, 2.39 and 3.18 at typ, slow and fast (fia
+   block bench). Without any wiring capacitance it gave 5.78 against 5.54
+   on the schematic. Removing only the capacitance of the cascode gate
+   lines GN and GP raised the gain from 4.23 to 6.23 in a two-case deck,
+   so the wiring loads the gate drivers and the cascodes turn on late.
+   Gate drivers placed beside the cascodes, with each gate line between
+   supply tracks, give 3.47, 2.95 and 3.38. A stronger GN and GP turn-on is
+   the remaining fix. INN couples 7.6 fF to the reservoir's top against
+   4.3 fF for INP, which gives the extracted FIA 1 to 3 mV of offset.
+
+Cut-off clock's charge halved on the extracted netlist
+   At typical the charge per ps of residue was 14.1 fC/ns against 27.9 on
+   the schematic, dt_trim_step 8.19 % against 7.24 %, and dt_symmetry
+   14.4 ps against 0.06 ps (cutoff_clock block bench). The TVC's nodes S
+   and Y run long tracks to the far end of the row. A placement by signal
+   flow is the fix, and is not drawn.
+
+Replica late on the extracted netlist
+   The extracted replica ends the first window 0.33 ns after CLK fall at
+   slow, against 0.73 ns before it on the schematic (fia_replica block
+   bench), from the wiring on RAMP and its comparator.

@@ -30,7 +30,7 @@ lines, once its plate has settled.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the
+Every figure below comes from the schematic, from the
 one `.ci/run` of commit fd51bf5 in a clean clone on 2026-12-20, which ran
 `signoff run signoff/gelresiduestage.toml`. The trim codes are the
 procedure's at typical (VTC_TRIM 4, DT_TRIM 15) and mid codes at slow and
@@ -62,8 +62,79 @@ and -81.0 and -54.5 dB with RITC off, and the largest other bin is
 mid trim codes, so the 80 mVpp sine crosses into codes +1 and -1 and the
 record's THD is meaningless there. The block rows (FIA, replica, cut-off
 clock, residue generator, CDAC, logic delays) are met at every corner, but
-kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against 0.96 to 1.04. The model, the drawn core and the
-datasheet are not built yet.
+kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against 0.96 to 1.04. The model and the datasheet are
+not built yet.
+
+## Drawn core
+
+The FIA, its replica and the cut-off clock are drawn by Magic scripts in
+`layout/` from the PDK's device generators (`make layout`, GDS in
+`build/gds/`). The FIA's input pair is common-centroid, each input device
+split in two halves placed mirror-wise with dummies at both ends, and its
+2 pF reservoir is two MIMs of 25.8 um. Each cell has its own configuration of
+kind analog (`signoff/fia.toml`, `signoff/fia_replica.toml`,
+`signoff/cutoff_clock.toml`) with one row on the block alone. The extracted
+figures below are from `signoff run` and `signoff sim` of those
+configurations on 2026-12-20, and the schematic figures from the CI run of
+commit fd51bf5.
+
+| Cell | DRC errors | LVS | Area (um^2) | Wiring (fF) | Row | Extracted | Schematic |
+|---|---|---|---|---|---|---|---|
+| fia | 0 | match | 14813 | 538 | fia_gain, typ / slow / fast | 3.47 / 2.95 / 3.38 | 4.14 / 3.76 / 3.96 |
+| cutoff_clock | 0 | match | 17379 | 793 | dt_trim_step, typ | 8.19 % | 7.24 % |
+| fia_replica | 0 | match | 49949 | 1785 | replica_startup, slow | -0.33 ns | 0.73 ns |
+
+The rows miss on extraction (see the layout notes in `doc/failures.rst`), so
+the stage's own configuration still simulates the three schematics and no
+whole-stage figure comes from an extracted core yet. The cells are drawn in
+plain rows and are far larger than the core's budget. The planted layout
+fault crosses one half of the FIA's input pair and is caught by LVS.
+
+![FIA layout](doc/layout_fia.png)
+
+## Crossed corners
+
+Outside CI, each block bench was run once at five crossings that the
+specification's ranges allow: slow process hot (ss, 1.14 V, 80 C), fast
+process cold (ff, 1.26 V, 0 C), fast process hot at low supply (ff, 1.14 V,
+80 C), and each process against the other end of the passives (ss MOS with
+the bcs resistor and capacitor cards, ff MOS with the wcs cards). The first
+three are `signoff sim ... --corner slow --at temp=80` and so on. `--at` does
+not switch the passives' library, so the last two ran the slow and fast decks
+that signoff wrote, with the resistor and capacitor library lines swapped,
+in plain ngspice. All figures are from the schematic, at commit
+701057d (the CDAC crossings with swapped passives ran the decks of commit
+fd51bf5, before the top-plate booster's kick was slowed).
+
+| Row | ss 80 C | ff 0 C | ff 1.14 V 80 C | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| bias_stability (deg) | 71.5 | 62.9 | 71.4 | 68.1 | 67.5 |
+| bottom_settling_code (%) | 0.0071 | 0.035 | 0.0090 | 0.0075 | 0.048 |
+| bottom_settling_spare (%) | 0.0043 | 0.011 | 0.0033 | 0.0039 | 0.037 |
+| drive_ready (ps) | 125.8 | 88.9 | 65.1 | 92.1 | 115.3 |
+| phase_order | 0 | 0 | 0 | 0 | 0 |
+| tres_error (ps) | 0.86 | 0.43 | 0.40 | 1.22 | 0.42 |
+| flash_codes | 0 | 0 | 0 | 0 | 0 |
+| dt_trim_step (%) | 7.39 | 7.58 | 7.47 | 7.59 | 7.67 |
+| dt_trim_step_min (%) | 6.42 | 6.53 | 6.44 | 6.16 | 6.43 |
+| dt_trim_span_low | 0.579 | 0.574 | 0.578 | 0.582 | 0.573 |
+| dt_trim_span_high | 1.589 | 1.597 | 1.588 | 1.594 | 1.598 |
+| dt_symmetry (ps) | 0.055 | 0.077 | 0.137 | 0.061 | 0.093 |
+| dt_offset (ps) | 0.56 | 0.25 | 0.22 | 1.54 | 0.26 |
+| fia_gain | 3.76 | 4.36 | 3.78 | 4.01 | 3.79 |
+| fia_thd (dB) | -55.4 | -58.5 | -58.9 | -54.8 | -58.9 |
+| fia_cutoff_margin (ns) | 0.83 | 2.72 | 1.29 | 0.72 | 2.72 |
+| replica_startup (ns) | 0.85 | 2.75 | 1.31 | 0.81 | 2.75 |
+| logic_delay_rise / _fall (ps) | 1.3 / 0.9 | 2.2 / 2.4 | 19.6 / 11.2 | | |
+| cosim | 0 | 0 | 1 | 0 | 0 |
+
+Every block row held at every crossing but one. At ff, 1.14 V and 80 C the
+bridge-delay table, which a deck can only key by its supply, takes the slow
+corner's delays, 20 ps longer than the standard cells there, and the cosim
+bench counts one late edge. The drive then comes later than the gates would
+give it, which is the pessimistic side for every timing row, so the table
+stays as it is. The logic_delay rows need no passives, so the two passive
+crossings leave them out.
 
 ## Sign-off
 
@@ -75,7 +146,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 ## Set-up and commands
 
 The machine needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys,
-OpenROAD-flow-scripts and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages
+Magic, KLayout's Python module (in `$PYTHON_EXE`), OpenROAD-flow-scripts and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages
 are in `requirements.txt`.
 
 ```
@@ -89,7 +161,10 @@ included. The first runs for about 55 minutes on one thread. Other targets:
 (the conversion control through the stock flow), `make trim` (the production
 procedure at every corner, which rewrites `trim/codes.csv`) and
 `make logic-delay` (the bridge delays of the logic at every corner, which
-rewrites `spice/logic_delay.spice`). CI runs `.ci/run`.
+rewrites `spice/logic_delay.spice`), `make layout` and `make pictures` (the
+drawn cells and their pictures), and the records `make thd-split-record`,
+`make reltol-record` and `make xtrtol-record`, which write to
+`build/records/`. CI runs `.ci/run`.
 
 ## Where things are
 
@@ -102,19 +177,27 @@ rewrites `spice/logic_delay.spice`). CI runs `.ci/run`.
 | `gelres/` | Measurement code (THD, cubic fit, thresholds, conversion judgement) and the trim procedure |
 | `trim/` | Trim codes of each corner, generated by `make trim` |
 | `flow/` | Logic testbench runner and the stock-flow run of the conversion control |
+| `layout/` | Magic scripts of the drawn cells, and the KLayout steps for EXTBlock and the pictures |
 | `signoff/` | Sign-off configuration, the locked rows and corners, and `pending` |
 | `doc/` | Design review table and design failures |
 | `tests/` | pytest for the measurement and trim code, the logic testbench, planted faults |
 
 ## CPU
 
-One whole-stage conversion now costs about 40 s of one thread with the
-standard cells around the logic, the dummy unit and the replica in place
-(six conversions and the operating point of the codes bench took 261 s at
-typical), and 47 s in the CI run above, where every core was busy. That is
-above the plan's 25 s. The THD benches still run 66 conversions in one deck
-(about 50 minutes each in that run), the trim bench runs its three batches
-side by side (41 conversions a corner), and the crossed-unit fault reruns
-only the six-conversion codes bench. `.ci/run` took 96 minutes (the spec check 5451 s, the faults 296 s) on
-8 cores, against the 30 minutes we aim at and within CI's 120-minute limit.
-A machine with 2 cores would not finish it within that limit.
+One whole-stage conversion costs 40 to 50 s of one thread with the standard
+cells around the logic, the dummy unit and the replica in place, against the
+plan's 25 s. In a 24-conversion deck at typical, device evaluation took 91 %
+of the time, and the stage has 1058 MOS devices (the flash 472, the CDAC 154,
+the logic's standard cells 96), so nothing in the benches' own stimulus or
+loads is worth cutting. The option xtrtol = 7 halves the cost but moves THD
+from -62.3 to -53.3 dB, so the benches keep trtol 1.
+
+The THD benches run as four decks of 18 conversions side by side (two
+warm-ups each, then 16 samples), which gave -62.06 dB at typical against
+-62.33 dB from one 66-conversion deck in the CI run of commit fd51bf5, in
+23.6 minutes on a shared machine and 63.9 CPU-minutes. The step bench runs
+one warm-up, the trim bench its three batches side by side, and the
+crossed-unit fault only the six-conversion codes bench. The CI run of commit
+fd51bf5 took 96 minutes on 8 cores, with the THD benches at about 50 minutes
+each. A whole CI pass still holds about 560 CPU-minutes of conversions, so a
+machine with 2 cores would not finish it within CI's 120-minute limit.
