@@ -338,8 +338,12 @@ Window drift after start-up
    settle with 10 to 15 ns. VBN and VBP add 0.5 mV with about 35 ns.
    Setting initial conditions on the four divider nodes only moved the
    first measured window from -0.45 % to -0.2 %, because the dividers
-   relax to their DC level before the first CLK edge. A lower divider
-   impedance or a follower is the fix, and is not built.
+   relax to their DC level before the first CLK edge. Each divider now
+   has a third of its resistance (61 uA), and the conversion bench at
+   typical reads 0.061 % between the first and last window at one input
+   (0.33 % before). The faster gates also raised the FIA's gain by 3 %
+   (4.28 at typical in the fia block bench) and the stage gain to 4.46,
+   so the load trim went from 25 to 36 fF a side.
 
 VBN and VBNV move within a conversion
    They move by 9.2 mV against the plan's 5 mV (VBP 1.1 mV) with 1 pF on

@@ -67,13 +67,13 @@ set upper [expr {$base + [llength $order] * 0.7 + 5.0}]
 # passives, the reservoir in two halves
 set x 10.0
 foreach cap {
-    {CLP 4.1 OUTP VSS} {CCN 26 VCN VSS} {CRES1 25.8 RT RB} {CRES2 25.8 RT RB}
-    {CR 8 R_top R_bot} {CCP 26 VCP VSS} {CLN 4.1 OUTN VSS}
+    {CLP 4.9 OUTP VSS} {CCN 26 VCN VSS} {CRES1 25.8 RT RB} {CRES2 25.8 RT RB}
+    {CR 8 R_top R_bot} {CCP 26 VCP VSS} {CLN 4.9 OUTN VSS}
 } {
     lassign $cap inst size first second
     set x [expr {[core::mim fia $inst $size $size $first $second $x $upper] + 3.0}]
     if {$inst eq "CRES2"} {
-        foreach resistor {{RC1 36 VDDA VCN} {RC2 35.5 VCN VCP} {RC3 43 VCP VSS}} {
+        foreach resistor {{RC1 12 VDDA VCN} {RC2 11.83 VCN VCP} {RC3 14.33 VCP VSS}} {
             lassign $resistor inst length first second
             set x [expr {[core::resistor fia $inst 0.5 $length $first $second VSS [expr {$x + 1.0}] $upper] + 2.0}]
         }

@@ -93,7 +93,7 @@ lassign [core::mos_row fia_replica $upper 2.0 0.0 $upper_y down] x -
 
 # reference ladder, each m of the schematic a resistor of its own
 set resistors {{RXH1 1 VREFP XH} {RXH2 15 XH VCM} {RXL2 15 VCM XL} {RXL1 1 XL VREFN}
-               {RC1 1 VDDA VCN 36} {RC2 1 VCN VCP 35.5} {RC3 1 VCP VSS 43}}
+               {RC1 1 VDDA VCN 12} {RC2 1 VCN VCP 11.83} {RC3 1 VCP VSS 14.33}}
 foreach resistor $resistors {
     lassign $resistor inst count first second length
     if {$length eq ""} { set length 40 }

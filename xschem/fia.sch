@@ -90,15 +90,15 @@ C {lab_pin.sym} 2060 360 0 0 {name=l48 lab=INN}
 C {lab_pin.sym} 2100 330 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 2100 360 0 1 {name=l50 lab=RT}
 T {input, twice the nmos so the reservoir splits evenly} 2040 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 360 0 0 {name=RC1 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 360 0 0 {name=RC1 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 330 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 2600 390 0 1 {name=l52 lab=VCN}
-T {cascode bias divider} 2560 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 360 0 0 {name=RC2 w=0.5u l=35.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {cascode bias divider, 61 uA: low impedance so the gates settle within a conversion after start-up} 2560 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3120 360 0 0 {name=RC2 w=0.5u l=11.83u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3120 330 0 1 {name=l53 lab=VCN}
 C {lab_pin.sym} 3120 390 0 1 {name=l54 lab=VCP}
 T {sets the pmos cascode gate} 3080 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 360 0 0 {name=RC3 w=0.5u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3640 360 0 0 {name=RC3 w=0.5u l=14.33u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 330 0 1 {name=l55 lab=VCP}
 C {lab_pin.sym} 3640 390 0 1 {name=l56 lab=VSS}
 T {divider foot} 3600 420 0 0 0.2 0.2 {}
@@ -234,11 +234,11 @@ C {lab_pin.sym} 3100 1440 0 0 {name=l140 lab=RSTG}
 C {lab_pin.sym} 3140 1470 0 1 {name=l141 lab=VCM}
 C {lab_pin.sym} 3140 1440 0 1 {name=l142 lab=VSS}
 T {as MRSP} 3080 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3640 1440 0 0 {name=CLP model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 1440 0 0 {name=CLP model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 1410 0 1 {name=l143 lab=OUTP}
 C {lab_pin.sym} 3640 1470 0 1 {name=l144 lab=VSS}
 T {load trim, sets the gain against the replica's C_RAMP} 3600 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLN model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLN model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l145 lab=OUTN}
 C {lab_pin.sym} 0 1830 0 1 {name=l146 lab=VSS}
 T {as CLP} -40 1860 0 0 0.2 0.2 {}

@@ -148,15 +148,15 @@ C {lab_pin.sym} -20 1080 0 0 {name=l80 lab=PRE}
 C {lab_pin.sym} 20 1110 0 1 {name=l81 lab=VREFN}
 C {lab_pin.sym} 20 1080 0 1 {name=l82 lab=VSS}
 T {RAMPB precharge nmos} -40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1080 0 0 {name=RC1 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1080 0 0 {name=RC1 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1050 0 1 {name=l83 lab=VDDA}
 C {lab_pin.sym} 520 1110 0 1 {name=l84 lab=VCN}
-T {cascode bias divider} 480 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1080 0 0 {name=RC2 w=0.5u l=35.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {cascode bias divider, 61 uA: low impedance so the gates settle within a conversion after start-up} 480 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1080 0 0 {name=RC2 w=0.5u l=11.83u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1050 0 1 {name=l85 lab=VCN}
 C {lab_pin.sym} 1040 1110 0 1 {name=l86 lab=VCP}
 T {sets the pmos cascode gate} 1000 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1080 0 0 {name=RC3 w=0.5u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 1080 0 0 {name=RC3 w=0.5u l=14.33u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1050 0 1 {name=l87 lab=VCP}
 C {lab_pin.sym} 1560 1110 0 1 {name=l88 lab=VSS}
 T {divider foot} 1520 1140 0 0 0.2 0.2 {}

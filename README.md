@@ -81,7 +81,7 @@ commit fd51bf5.
 | Cell | DRC errors | LVS | Area (um^2) | Wiring (fF) | Row | Extracted | Schematic |
 |---|---|---|---|---|---|---|---|
 | fia | 0 | match | 14813 | 538 | fia_gain, typ / slow / fast | 3.47 / 2.95 / 3.38 | 4.14 / 3.76 / 3.96 |
-| cutoff_clock | 0 | match | 17379 | 793 | dt_trim_step, typ | 8.19 % | 7.24 % |
+| cutoff_clock | 0 | match | 17379 | 793 | dt_trim_step, typ / slow | 8.19 % / 9.95 % | 7.24 % at typ |
 | fia_replica | 0 | match | 49949 | 1785 | replica_startup, slow | -0.33 ns | 0.73 ns |
 
 The rows miss on extraction (see the layout notes in `doc/failures.rst`), so
