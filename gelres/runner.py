@@ -56,8 +56,16 @@ def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
 
 def spiceinit(folder):
     """ngspice loads the kit's compiled models through this file beside the deck."""
+    # Decks start side by side in one folder, so the file is written once and moved into
+    # place whole: an ngspice that reads it while the next deck starts must never see it
+    # half written.
+    target = os.path.join(folder, ".spiceinit")
+    if os.path.exists(target):
+        return
     source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(source, os.path.join(folder, ".spiceinit"))
+    partial = target + ".partial"
+    shutil.copy(source, partial)
+    os.replace(partial, target)
 
 
 def check_log(path, name):

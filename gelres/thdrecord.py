@@ -13,6 +13,13 @@ FIGURES = ["thd_db", "h2_db", "h3_db", "spur_db", "residue_amplitude_mv", "windo
 TIMES = ["decks", "options", "xtrtol", "wall_s", "cpu_s"]
 
 
+def complete(values, names, source):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchDataError(f"no {', '.join(missing)} in {source}")
+    return values
+
+
 def read_figures(folder):
     """The figures that the bench printed, from its command log."""
     values = {}
@@ -27,10 +34,7 @@ def read_figures(folder):
                         raise BenchDataError(f"{folder}: garbled figure line {line.strip()!r}") from error
     except OSError as error:
         raise BenchDataError(f"cannot read the run's log ({error})") from error
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise BenchDataError(f"{folder}: no {', '.join(missing)} in the run's log")
-    return values
+    return complete(values, FIGURES, f"{folder}: the run's log")
 
 
 def read_timing(folder):
@@ -39,10 +43,7 @@ def read_timing(folder):
             timing = dict(line.rstrip("\n").split(" ", 1) for line in handle if " " in line)
     except OSError as error:
         raise BenchDataError(f"cannot read the run's timing ({error})") from error
-    missing = [name for name in TIMES if name not in timing]
-    if missing:
-        raise BenchDataError(f"{folder}: no {', '.join(missing)} in timing.txt")
-    return timing
+    return complete(timing, TIMES, f"{folder}: timing.txt")
 
 
 def table(label_a, folder_a, label_b, folder_b):

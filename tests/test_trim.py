@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gelres import trim
+from gelres import runner, trim
 from gelres.waveform import BenchDataError
 
 
@@ -139,3 +139,23 @@ def test_dt_at_full_residue_scales_to_50_mv():
         dt_at_full_residue(records, [0.02, 0.04], 1.0e-9)
     with pytest.raises(BenchDataError):
         dt_at_full_residue([records[0], {"rise": 1e-8}], [-0.04, 0.04], 1.0e-9)
+
+
+def test_spiceinit_written_once(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("osdi 'first'\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    runner.spiceinit(str(folder))
+    (kit / ".spiceinit").write_text("osdi 'second'\n")
+    runner.spiceinit(str(folder))
+    assert (folder / ".spiceinit").read_text() == "osdi 'first'\n"
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_without_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(OSError):
+        runner.spiceinit(str(tmp_path))
