@@ -240,8 +240,9 @@ so and signoff/pending holds it.
        level under cycling and settle with 5 to 15 ns (a 24-conversion
        deck at typical). Initial conditions in the deck do not hold, as
        the dividers relax before the first CLK edge. The dividers now
-       have a third of their resistance, and the conversion bench at
-       typical reads 0.061 % of drift.
+       have a third of their resistance, and the conversion bench reads
+       0.103, 1.25 and 0.032 % of drift at typ, slow and fast (commit
+       1ec1f4c), so the rows stay open.
      - conversion and thd benches (rows settled_conversion, settled_thd)
    * - 23
      - The threshold bench gave each threshold levels at +/-20 mV only,

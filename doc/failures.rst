@@ -343,7 +343,9 @@ Window drift after start-up
    typical reads 0.061 % between the first and last window at one input
    (0.33 % before). The faster gates also raised the FIA's gain by 3 %
    (4.28 at typical in the fia block bench) and the stage gain to 4.46,
-   so the load trim went from 25 to 36 fF a side.
+   so the load trim went from 25 to 36 fF a side. With it, the conversion
+   bench of commit 1ec1f4c reads a stage gain of 4.33, 3.58 and 3.92 and a
+   drift of 0.103, 1.25 and 0.032 % at typ, slow and fast.
 
 VBN and VBNV move within a conversion
    They move by 9.2 mV against the plan's 5 mV (VBP 1.1 mV) with 1 pF on
@@ -400,6 +402,20 @@ Ideal bridges around the logic
    at each corner by the logic_delay bench: 26, 42 and 16 ps rising at
    typical, slow and fast. DONE to the unit lines then takes 0.12 to
    0.22 ns in the conversion_control bench, against 0.5 ns before.
+
+Split THD deck without the kit's models
+   In the CI run of commit 6ae901e the first thd_off deck stopped on
+   "Unable to find definition of model", because each deck's start copied
+   the kit's .spiceinit again while the previous ngspice was reading it.
+   The file is now written once per folder and moved into place whole.
+
+Conversion bench past its time-out
+   In the same run the four THD decks of each corner, the step bench's
+   samples and the drawn blocks' configurations shared the 8 cores with
+   the conversion bench, which reached 120 to 130 ns of its 277 ns in its
+   30 minutes at every corner and was stopped. It has 60 minutes now, and
+   CI runs the drawn blocks' configurations after the stage's. The
+   extracted FIA bench ran into its 60 minutes the same way and has 90.
 
 THD with a looser truncation error
    The single 66-conversion THD bench at typical with xtrtol = 7 gave

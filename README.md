@@ -30,40 +30,52 @@ lines, once its plate has settled.
 
 ## Results
 
-Every figure below comes from the schematic, from the
-one `.ci/run` of commit fd51bf5 in a clean clone on 2026-12-20, which ran
-`signoff run signoff/gelresiduestage.toml`. The trim codes are the
-procedure's at typical (VTC_TRIM 4, DT_TRIM 15) and mid codes at slow and
-fast, where the procedure stops. Rows that miss stand in `signoff/pending`
-with their reasons.
+Every figure below comes from the schematic. Three runs made them, each in a
+clean clone on 2026-12-20:
 
-| Row | Limit | typ | slow | fast | Status |
+- **CI 6ae901e**: the one `.ci/run` of commit 6ae901e. Its THD, step and
+  threshold benches finished. Its conversion bench ran into its 30-minute
+  time-out at every corner, and its first thd_off deck failed to load the
+  kit's models (see "Split THD deck without the kit's models" in
+  `doc/failures.rst`), so that run ends in SIGNOFF FAIL.
+- **rerun 1ec1f4c**: the conversion and thd_off benches of commit 1ec1f4c,
+  which fixes both, run on their own with `signoff sim`.
+- **CI fd51bf5**: the earlier CI run, for rows whose circuits did not change
+  and that the run of 6ae901e had not reached when this was written.
+
+The trim codes are the procedure's at typical (VTC_TRIM 4, DT_TRIM 15), and
+mid codes at slow and fast, where the procedure stops. Rows that miss stand
+in `signoff/pending` with their reasons.
+
+| Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| function_typical, conversion errors | 0 | 0 | | | met |
-| function, conversion errors | 0 | 0 | 1 | 4 | missed |
-| residue THD, RITC on (thd, thd_typical) | -55 dB | -62.33 dB | +5.32 dB | -62.28 dB | met at typ and fast |
-| residue THD, stretch | -60 dB | -62.33 dB | +5.32 dB | -62.28 dB | printed |
-| residue THD, RITC off (stretch) | -55 dB | -54.39 dB | | | printed |
-| RITC improvement | 6 dB or more | 7.94 dB | | | met |
-| thd_mismatch, worst of 20 samples | -52 dB | | -38.96 dB | | missed |
-| threshold_error, worst of 20 samples | 25 mV | | 58.8 mV over 12 samples, 8 not located | | missed |
-| dt_error | 10 % | 47.9 % | stops | stops | missed |
-| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.67 mW | | | met |
-| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | met |
-| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172 | 163 | 195 | printed |
-| stage gain (own row) | 3.6 to 4.4 | 4.32 | 3.45 | 3.92 | missed |
-| cut-off before CLK fall (own row) | 0.5 ns or more | 1.35 ns | -0.13 ns | 2.26 ns | missed |
-| window drift between repeated inputs, conversion and thd (own rows) | 0.1 % | 0.33 %, 0.50 % | 0.51 %, 0.43 % | 0.16 %, 0.21 % | missed |
-| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| function_typical, conversion errors | 0 | 0 | | | rerun 1ec1f4c |
+| function, conversion errors | 0 | 0 | 0 | 4 | rerun 1ec1f4c |
+| stage gain (own row) | 3.6 to 4.4 | 4.33 | 3.58 | 3.92 | rerun 1ec1f4c |
+| cut-off before CLK fall (own row) | 0.5 ns or more | 1.37 ns | -0.08 ns | 2.27 ns | rerun 1ec1f4c |
+| window drift, conversion bench (own row) | 0.1 % | 0.103 % | 1.25 % | 0.032 % | rerun 1ec1f4c |
+| dt per code against the full-residue dt (own row) | 10 % | 27.2 % | 820 % | 185 % | rerun 1ec1f4c |
+| residue THD, RITC on (thd, thd_typical) | -55 dB | -62.33 dB | +5.33 dB | -63.43 dB | CI 6ae901e |
+| residue THD, stretch | -60 dB | -62.33 dB | +5.33 dB | -63.43 dB | CI 6ae901e |
+| residue THD, RITC off (stretch) | -55 dB | -56.05 dB | | | rerun 1ec1f4c |
+| RITC improvement | 6 dB or more | 6.28 dB | | | CI 6ae901e and rerun 1ec1f4c |
+| window drift, thd bench (own row) | 0.1 % | 0.125 % | 2.11 % | 0.070 % | CI 6ae901e |
+| thd_mismatch, worst of 20 samples | -52 dB | | -38.37 dB (9 of 20 samples at -52 dB or better) | | CI 6ae901e |
+| threshold_error, worst of 20 samples | 25 mV | | 73.8 mV over the 12 samples located, 8 not located | | CI 6ae901e |
+| dt_error | 10 % | 47.9 % | stops | stops | CI fd51bf5 |
+| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.67 mW | | | CI fd51bf5, before the FIA's dividers drew 0.1 mW more |
+| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | CI fd51bf5 |
+| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172.7 | 167.4 | 194.8 | CI 6ae901e |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `make test` in CI 6ae901e |
 
-In the THD runs at typical, H2 and H3 are -66.4 and -66.2 dB with RITC on,
-and -81.0 and -54.5 dB with RITC off, and the largest other bin is
--75.8 dB (bin 26). At slow the thresholds sit within about 40 mV of zero at
+In the THD runs at typical, H2 and H3 are -68.9 and -64.5 dB with RITC on,
+and -79.2 and -56.1 dB with RITC off, and the largest other bin is
+-78.2 dB (bin 20). At slow the thresholds sit within about 40 mV of zero at
 mid trim codes, so the 80 mVpp sine crosses into codes +1 and -1 and the
-record's THD is meaningless there. The block rows (FIA, replica, cut-off
-clock, residue generator, CDAC, logic delays) are met at every corner, but
-kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against 0.96 to 1.04. The model and the datasheet are
-not built yet.
+record's THD and drift are meaningless there. The block rows (FIA, replica,
+cut-off clock, residue generator, CDAC, logic delays) were met at every corner
+in CI fd51bf5, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast
+against 0.96 to 1.04. The model and the datasheet are not built yet.
 
 ## Drawn core
 
@@ -199,5 +211,10 @@ warm-ups each, then 16 samples), which gave -62.06 dB at typical against
 one warm-up, the trim bench its three batches side by side, and the
 crossed-unit fault only the six-conversion codes bench. The CI run of commit
 fd51bf5 took 96 minutes on 8 cores, with the THD benches at about 50 minutes
-each. A whole CI pass still holds about 560 CPU-minutes of conversions, so a
-machine with 2 cores would not finish it within CI's 120-minute limit.
+each. In the CI run of commit 6ae901e the THD decks of all corners, the step
+bench's samples, the conversion bench and the drawn blocks' configurations
+shared the 8 cores at once, and the THD decks again took about 50 minutes,
+while the conversion bench ran into its time-out. CI now runs the drawn
+blocks' configurations after the stage's. A whole CI pass still holds about
+560 CPU-minutes of conversions, so a machine with 2 cores would not finish
+it within CI's 120-minute limit (pending row ci_time).
