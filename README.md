@@ -214,7 +214,9 @@ fd51bf5 took 96 minutes on 8 cores, with the THD benches at about 50 minutes
 each. In the CI run of commit 6ae901e the THD decks of all corners, the step
 bench's samples, the conversion bench and the drawn blocks' configurations
 shared the 8 cores at once, and the THD decks again took about 50 minutes,
-while the conversion bench ran into its time-out. CI now runs the drawn
+while the conversion bench ran into its time-out. Its spec check took
+7154 s, the planted faults 304 s, and the whole `.ci/run` about 128
+minutes, past the hard limit of 120. CI now runs the drawn
 blocks' configurations after the stage's. A whole CI pass still holds about
 560 CPU-minutes of conversions, so a machine with 2 cores would not finish
 it within CI's 120-minute limit (pending row ci_time).
