@@ -40,8 +40,7 @@ clean clone on 2026-12-20:
   `doc/failures.rst`), so that run ends in SIGNOFF FAIL.
 - **rerun 1ec1f4c**: the conversion and thd_off benches of commit 1ec1f4c,
   which fixes both, run on their own with `signoff sim`.
-- **CI fd51bf5**: the earlier CI run, for rows whose circuits did not change
-  and that the run of 6ae901e had not reached when this was written.
+- **CI fd51bf5**: the earlier CI run, for rows whose circuits did not change.
 
 The trim codes are the procedure's at typical (VTC_TRIM 4, DT_TRIM 15), and
 mid codes at slow and fast, where the procedure stops. Rows that miss stand
@@ -62,9 +61,9 @@ in `signoff/pending` with their reasons.
 | window drift, thd bench (own row) | 0.1 % | 0.125 % | 2.11 % | 0.070 % | CI 6ae901e |
 | thd_mismatch, worst of 20 samples | -52 dB | | -38.37 dB (9 of 20 samples at -52 dB or better) | | CI 6ae901e |
 | threshold_error, worst of 20 samples | 25 mV | | 73.8 mV over the 12 samples located, 8 not located | | CI 6ae901e |
-| dt_error | 10 % | 47.9 % | stops | stops | CI fd51bf5 |
-| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.67 mW | | | CI fd51bf5, before the FIA's dividers drew 0.1 mW more |
-| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | CI fd51bf5 |
+| dt_error | 10 % | 47.7 % | stops | stops | CI 6ae901e |
+| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.76 mW | | | CI 6ae901e |
+| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | CI 6ae901e |
 | input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172.7 | 167.4 | 194.8 | CI 6ae901e |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `make test` in CI 6ae901e |
 
@@ -74,7 +73,7 @@ and -79.2 and -56.1 dB with RITC off, and the largest other bin is
 mid trim codes, so the 80 mVpp sine crosses into codes +1 and -1 and the
 record's THD and drift are meaningless there. The block rows (FIA, replica,
 cut-off clock, residue generator, CDAC, logic delays) were met at every corner
-in CI fd51bf5, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast
+in CI 6ae901e, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast
 against 0.96 to 1.04. The model and the datasheet are not built yet.
 
 ## Drawn core
@@ -85,16 +84,17 @@ The FIA, its replica and the cut-off clock are drawn by Magic scripts in
 split in two halves placed mirror-wise with dummies at both ends, and its
 2 pF reservoir is two MIMs of 25.8 um. Each cell has its own configuration of
 kind analog (`signoff/fia.toml`, `signoff/fia_replica.toml`,
-`signoff/cutoff_clock.toml`) with one row on the block alone. The extracted
-figures below are from `signoff run` and `signoff sim` of those
-configurations on 2026-12-20, and the schematic figures from the CI run of
-commit fd51bf5.
+`signoff/cutoff_clock.toml`) with one row on the block alone. The areas,
+the replica's and the cut-off clock's extracted figures and every schematic
+figure below come from CI 6ae901e. The FIA's extracted gain comes from
+`signoff sim` runs of commit 1716e94, before its dividers and load trim
+changed: in CI 6ae901e its extracted bench ran into its time-out.
 
 | Cell | DRC errors | LVS | Area (um^2) | Wiring (fF) | Row | Extracted | Schematic |
 |---|---|---|---|---|---|---|---|
-| fia | 0 | match | 14813 | 538 | fia_gain, typ / slow / fast | 3.47 / 2.95 / 3.38 | 4.14 / 3.76 / 3.96 |
-| cutoff_clock | 0 | match | 17379 | 793 | dt_trim_step, typ / slow | 8.19 % / 9.95 % | 7.24 % at typ |
-| fia_replica | 0 | match | 49949 | 1785 | replica_startup, slow | -0.33 ns | 0.73 ns |
+| fia | 0 | match | 11483 | 538 (commit 1716e94) | fia_gain, typ / slow / fast | 3.47 / 2.95 / 3.38 | 4.16 / 3.75 / 3.97 |
+| cutoff_clock | 0 | match | 17379 | 793 (commit 1716e94) | dt_trim_step, typ / slow | 8.19 % / 9.95 % | 7.24 % at typ |
+| fia_replica | 0 | match | 48308 | 1785 (commit 1716e94) | replica_startup, slow | -0.33 ns | 0.79 ns |
 
 The rows miss on extraction (see the layout notes in `doc/failures.rst`), so
 the stage's own configuration still simulates the three schematics and no
