@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record layout pictures
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record method-record layout pictures
 
 all: netlist rtl venv stdcell layout
 
@@ -47,23 +47,24 @@ test: netlist rtl venv
 	$(MAKE) logic
 
 # whole stage at typical: the codes bench lists each level's code and
-# residue, the THD bench gives the figure (four ngspice runs side by side)
+# residue, the THD bench gives the figure (two ngspice runs side by side)
 stage: all
 	signoff sim signoff/gelresiduestage.toml conversion --corner typ
 	signoff sim signoff/gelresiduestage.toml thd --corner typ
 
-# THD records at typical, each written to build/records. Each split run takes four
+# THD records at typical, each written to build/records. Each split run takes two
 # threads, so run nothing else meanwhile.
 THD_RUN := signoff sim signoff/gelresiduestage.toml thd --corner typ
 THD_FOLDER := spec/thd/typ
-RELTOL_4 := method=gear reltol=1e-4 klu rshunt=1e12
+RELTOL_4 := method=trap reltol=1e-4 klu rshunt=1e12
+GEAR := method=gear reltol=1e-3 klu rshunt=1e12
 
-# the four 16-sample decks against one 66-conversion deck (about an hour of one thread)
+# the two 32-sample decks against one 66-conversion deck (about an hour of one thread)
 thd-split-record: all
 	THD_DECKS=1 $(THD_RUN) --out build/thd_single
 	$(THD_RUN) --out build/thd_split
 	python3 -m gelres.thdrecord build/records/thd_split.md "one deck of 66" build/thd_single/$(THD_FOLDER) \
-	  "four decks of 18" build/thd_split/$(THD_FOLDER)
+	  "two decks of 34" build/thd_split/$(THD_FOLDER)
 
 # THD at reltol 1e-3, the benches' setting, against 1e-4
 reltol-record: all
@@ -78,6 +79,14 @@ xtrtol-record: all
 	THD_XTRTOL=7 $(THD_RUN) --out build/thd_xtrtol7
 	python3 -m gelres.thdrecord build/records/xtrtol.md "trtol 1" build/thd_xtrtol1/$(THD_FOLDER) \
 	  "xtrtol 7" build/thd_xtrtol7/$(THD_FOLDER)
+
+# THD with gear integration and the default step limit, the benches' setting until
+# trapezoidal with 20 ps steps replaced it
+method-record: all
+	THD_OPTIONS="$(GEAR)" THD_MAX_STEP=100p $(THD_RUN) --out build/thd_gear
+	$(THD_RUN) --out build/thd_trap
+	python3 -m gelres.thdrecord build/records/method.md "gear" build/thd_gear/$(THD_FOLDER) \
+	  "trapezoidal" build/thd_trap/$(THD_FOLDER)
 
 # production procedure at every corner at once, then the committed tables
 trim: all

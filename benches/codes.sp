@@ -8,7 +8,8 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* trapezoidal with steps of 20 ps at most: nearer a 5 ps run than gear, and cheaper
+.option method=trap reltol=1e-3 klu rshunt=1e12
 
 * 0, 0, +100 mV, -200 mV, +170 mV, -375 mV
 vinp srcp 0 pwl(
@@ -20,7 +21,7 @@ vinn srcn 0 pwl(
 + 36.05n 0.51500 46n 0.51500 46.05n 0.78750
 + )
 
-.tran 100p 67n
+.tran 100p 67n 0 20p
 
 .control
 set num_threads=1

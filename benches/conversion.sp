@@ -12,7 +12,8 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* trapezoidal with steps of 20 ps at most: nearer a 5 ps run than gear, and cheaper
+.option method=trap reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.60000 26n 0.60000
@@ -37,7 +38,7 @@ vinn srcn 0 pwl(
 + 236.05n 0.65000 246n 0.65000 246.05n 0.82500 256n 0.82500 256.05n 0.55000
 + )
 
-.tran 100p 277n
+.tran 100p 277n 0 20p
 
 .control
 set num_threads=1

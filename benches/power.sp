@@ -9,7 +9,8 @@
 .include $ROOT/spice/logic_power.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* trapezoidal with steps of 20 ps at most: nearer a 5 ps run than gear, and cheaper
+.option method=trap reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.75000 16n 0.75000 16.05n 0.45000 26n 0.45000
@@ -24,7 +25,7 @@ vinn srcn 0 pwl(
 vlogic logic_power_node 0 {logic_power}
 rlogic logic_power_node 0 1meg
 
-.tran 100p 95n
+.tran 100p 95n 0 20p
 
 .control
 set num_threads=1

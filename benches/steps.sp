@@ -8,7 +8,8 @@
 .include $ROOT/trim/codes.spice
 .param ritc=1
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* trapezoidal with steps of 20 ps at most: nearer a 5 ps run than gear, and cheaper
+.option method=trap reltol=1e-3 klu rshunt=1e12
 
 vinp srcp 0 pwl(
 + 0n 0.60000 6n 0.60000 6.05n 0.58000 16n 0.58000
@@ -23,7 +24,7 @@ vinn srcn 0 pwl(
 + 76.05n 0.59500 86n 0.59500 86.05n 0.60000
 + )
 
-.tran 100p 107n
+.tran 100p 103n 0 20p
 
 .control
 set num_threads=1

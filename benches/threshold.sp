@@ -1,28 +1,27 @@
 * gelresiduestage sub-ADC thresholds: front end from the input pins, mid trim codes
 *
-* After two warm-up conversions, ten held levels spread over the range (+-20, +-100,
-* +-200, +-300 and +-375 mV). Every conversion gives the edge spacing at all six
-* comparators, so the post script fits each threshold from the levels around it.
+* After two warm-up conversions, six held levels (+-100, +-200 and +-300 mV). Every
+* conversion gives the edge spacing at all six comparators, so the post script fits
+* each threshold from the levels around it, and no level lies near a threshold.
 
 .include $ROOT/spice/flash.spice
 .include $ROOT/benches/supplies.spice
 .param vtc_code=8 dt_code=8 ritc=1
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* trapezoidal with steps of 20 ps at most: nearer a 5 ps run than gear, and cheaper
+.option method=trap reltol=1e-3 klu rshunt=1e12
 
 * 50 ohm differential source
 rsp srcp VINP 25
 rsn srcn VINN 25
 vinp srcp 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.61000 26n 0.61000
-+ 26.05n 0.59000 36n 0.59000 36.05n 0.65000 46n 0.65000 46.05n 0.55000 56n 0.55000
-+ 56.05n 0.70000 66n 0.70000 66.05n 0.50000 76n 0.50000 76.05n 0.75000 86n 0.75000
-+ 86.05n 0.45000 96n 0.45000 96.05n 0.78750 106n 0.78750 106.05n 0.41250 116n 0.41250 )
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.65000 26n 0.65000
++ 26.05n 0.55000 36n 0.55000 36.05n 0.70000 46n 0.70000 46.05n 0.50000 56n 0.50000
++ 56.05n 0.75000 66n 0.75000 66.05n 0.45000 76n 0.45000 )
 vinn srcn 0 pwl(
-+ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.59000 26n 0.59000
-+ 26.05n 0.61000 36n 0.61000 36.05n 0.55000 46n 0.55000 46.05n 0.65000 56n 0.65000
-+ 56.05n 0.50000 66n 0.50000 66.05n 0.70000 76n 0.70000 76.05n 0.45000 86n 0.45000
-+ 86.05n 0.75000 96n 0.75000 96.05n 0.41250 106n 0.41250 106.05n 0.78750 116n 0.78750 )
++ 0n 0.60000 6n 0.60000 6.05n 0.60000 16n 0.60000 16.05n 0.55000 26n 0.55000
++ 26.05n 0.65000 36n 0.65000 36.05n 0.50000 46n 0.50000 46.05n 0.70000 56n 0.70000
++ 56.05n 0.45000 66n 0.45000 66.05n 0.75000 76n 0.75000 )
 
 * front end: bias, phases, sampler, CDAC halves without drive, VTCs and flash
 * CDRDY stays low, since nothing drives the CDAC here, so START never comes
@@ -45,7 +44,7 @@ cw_topn topn 0 20f
 cw_tip tip 0 5f
 cw_tin tin 0 5f
 
-.tran 100p 121n
+.tran 100p 81n 0 20p
 
 .control
 set num_threads=1

@@ -37,7 +37,12 @@ def inline(path):
 
 
 # rshunt: the operating point failed at VTC_TRIM = 12 without it, and 1 pA/V on
-# every node is far below the stage's leakage
+# every node is far below the stage's leakage. Trapezoidal with steps of 20 ps at most
+# comes nearer a 5 ps run than gear does, and costs less.
+OPTIONS = "method=trap reltol=1e-3 klu rshunt=1e12"
+MAX_STEP = "20p"
+
+
 def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
     stop = PERIOD_NS * len(levels) + 7
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), *STANDARD_CELLS)
@@ -45,9 +50,9 @@ def deck(levels, vtc_code, dt_code, ritc, header, netlist, table):
              f".include {header}", f".include {netlist}", f".include {cells}"]
     lines += [inline(path) for path in INCLUDES]
     lines += [f".param vtc_code={vtc_code} dt_code={dt_code} ritc={int(ritc)}",
-              ".option method=gear reltol=1e-3 klu rshunt=1e12",
+              f".option {OPTIONS}",
               input_source("vinp", levels, 1), input_source("vinn", levels, -1),
-              f".tran 100p {stop}n",
+              f".tran 100p {stop}n 0 {MAX_STEP}",
               ".control", "set num_threads=1", "save " + " ".join(COLUMNS), "run",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {table} " + " ".join(COLUMNS), ".endc", ".end"]

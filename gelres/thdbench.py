@@ -11,7 +11,7 @@ import sys
 import time
 
 from . import post
-from .runner import ROOT, STANDARD_CELLS, finish_deck, inline, start_deck, stop_decks
+from .runner import MAX_STEP, OPTIONS, ROOT, STANDARD_CELLS, finish_deck, inline, start_deck, stop_decks
 from .stage import WARM_UP
 from .waveform import BenchDataError
 
@@ -23,7 +23,6 @@ PERIOD = 10e-9
 FIRST_RISE = 5e-9
 PHASE_DEG = 10.0
 AMPLITUDE = 0.02
-OPTIONS = "method=gear reltol=1e-3 klu rshunt=1e12"
 
 
 def sine_phase(first_sample):
@@ -32,7 +31,7 @@ def sine_phase(first_sample):
     return (PHASE_DEG + 360.0 * (cycles - int(cycles))) % 360.0
 
 
-def deck(name, ritc, first_sample, count, header, netlist, options=OPTIONS, xtrtol=None):
+def deck(name, ritc, first_sample, count, header, netlist, options=OPTIONS, xtrtol=None, max_step=MAX_STEP):
     """One deck: count conversions of the sine from sample first_sample on."""
     stop = FIRST_RISE + PERIOD * (count - 1) + 0.5 * PERIOD + 3e-9
     phase = sine_phase(first_sample)
@@ -44,7 +43,7 @@ def deck(name, ritc, first_sample, count, header, netlist, options=OPTIONS, xtrt
               f".option {options}",
               f"vinp srcp 0 sin(0.6 {AMPLITUDE} {FREQUENCY:.6g} 0 0 {phase:.6f})",
               f"vinn srcn 0 sin(0.6 {-AMPLITUDE} {FREQUENCY:.6g} 0 0 {phase:.6f})",
-              f".tran 100p {stop * 1e9:.3f}n",
+              f".tran 100p {stop * 1e9:.3f}n 0 {max_step}",
               ".control", "set num_threads=1"]
     if xtrtol is not None:
         # ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol says otherwise
@@ -76,17 +75,18 @@ def main(argv):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # solver comparisons: THD_DECKS=1 gives the single 66-conversion run, THD_OPTIONS
-    # and THD_XTRTOL other solver settings
-    decks = int(os.environ.get("THD_DECKS", "4"))
+    # solver comparisons: THD_DECKS=1 gives the single 66-conversion run, THD_OPTIONS,
+    # THD_MAX_STEP and THD_XTRTOL other solver settings
+    decks = int(os.environ.get("THD_DECKS", "2"))
     options = os.environ.get("THD_OPTIONS", OPTIONS)
     xtrtol = os.environ.get("THD_XTRTOL")
+    max_step = os.environ.get("THD_MAX_STEP", MAX_STEP)
     names = [f"{name}{index}" for index in range(decks)]
     wall = time.monotonic()
     started = []
     try:
         for deck_name, (first, count) in zip(names, plan(decks)):
-            text = deck(deck_name, ritc, first, count, header, netlist, options, xtrtol)
+            text = deck(deck_name, ritc, first, count, header, netlist, options, xtrtol, max_step)
             started.append(start_deck(folder, deck_name, text))
         for deck_name, run in zip(names, started):
             finish_deck(folder, deck_name, run)
@@ -95,7 +95,7 @@ def main(argv):
     wall = time.monotonic() - wall
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, "timing.txt"), "w") as handle:
-        handle.write(f"decks {decks}\noptions {options}\nxtrtol {xtrtol or 1}\nwall_s {wall:.1f}\ncpu_s {cpu.ru_utime + cpu.ru_stime:.1f}\n")
+        handle.write(f"decks {decks}\noptions {options}\nmax_step {max_step}\nxtrtol {xtrtol or 1}\nwall_s {wall:.1f}\ncpu_s {cpu.ru_utime + cpu.ru_stime:.1f}\n")
 
     post.report_thd_decks(folder, names)
     return 0

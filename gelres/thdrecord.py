@@ -10,7 +10,7 @@ import sys
 from .waveform import BenchDataError
 
 FIGURES = ["thd_db", "h2_db", "h3_db", "spur_db", "residue_amplitude_mv", "window_drift_pct"]
-TIMES = ["decks", "options", "xtrtol", "wall_s", "cpu_s"]
+TIMES = ["decks", "options", "max_step", "xtrtol", "wall_s", "cpu_s"]
 
 
 def complete(values, names, source):

@@ -113,8 +113,8 @@ def run_folder(folder, thd, wall):
                            [("thd_db", thd), ("h2_db", -70.0), ("h3_db", -63.0), ("spur_db", -75.0),
                             ("residue_amplitude_mv", 160.0), ("window_drift_pct", 0.05)])
     (folder / "command.log").write_text("spur_bin = 26\n" + figures_text)
-    (folder / "timing.txt").write_text(f"decks 4\noptions method=gear reltol=1e-3\nxtrtol 1\nwall_s {wall}\n"
-                                       f"cpu_s {4 * wall}\n")
+    (folder / "timing.txt").write_text(f"decks 2\noptions method=trap reltol=1e-3\nmax_step 20p\nxtrtol 1\nwall_s {wall}\n"
+                                       f"cpu_s {2 * wall}\n")
     return str(folder)
 
 
