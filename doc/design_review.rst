@@ -276,7 +276,12 @@ so and signoff/pending holds it.
        time-out on a shared machine, so no figure is recorded yet. A
        looser truncation error (xtrtol = 7) was recorded against trtol 1
        and moved THD from -62.3 to -53.3 dB, so the benches keep trtol 1.
-     - make reltol-record, make xtrtol-record
+       The step limit mattered more than reltol. Gear at the default
+       100 ps limit placed the thresholds up to 12 mV from a 5 ps run at
+       slow, so the whole-stage decks run trapezoidal with steps of 20 ps
+       at most, which came within 1 mV (Design failures, "Thresholds and
+       THD moved with the integration method").
+     - make reltol-record, make xtrtol-record, make method-record
    * - 28
      - The noise bench held INTEG at VDDA and left out the output reset
        and the next stage.

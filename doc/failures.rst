@@ -424,6 +424,21 @@ THD with a looser truncation error
    held input scattered by 0.7 % from one conversion to the next. It
    halves the cost of a conversion, so we keep trtol 1 and pay for it.
 
+Thresholds and THD moved with the integration method
+   At slow without mismatch, the threshold bench with gear at the default
+   100 ps step limit placed the thresholds up to 12 mV from a run limited
+   to 5 ps steps (worst error 39.7 mV against 43.4 mV), and trapezoidal
+   integration at 100 ps up to 31 mV (8.7 mV). At typical, THD was
+   -61.94 dB with gear and -57.47 dB with trapezoidal at 100 ps. In a
+   four-conversion THD deck at typical, gear moved the residues by up to
+   0.26 mV from the 5 ps runs, almost all of it a gain error. The
+   whole-stage decks now run trapezoidal with steps of 20 ps at most. It
+   placed the thresholds within 0.8 mV of the 5 ps run and the residues
+   within 0.21 mV, with 12,924 Newton iterations in the four-conversion
+   deck against 15,900 for gear. These comparisons were one-off decks.
+   `make method-record` repeats the THD comparison of gear at 100 ps
+   against the benches' setting.
+
 THD at reltol 1e-4 past the time-out
    The split THD bench at reltol 1e-4 reached 16 of its 18 conversions a
    deck in the bench's 30 minutes on a shared machine, so the comparison

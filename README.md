@@ -30,51 +30,50 @@ lines, once its plate has settled.
 
 ## Results
 
-Every figure below comes from the schematic. Three runs made them, each in a
-clean clone on 2026-12-20:
-
-- **CI 6ae901e**: the one `.ci/run` of commit 6ae901e. Its THD, step and
-  threshold benches finished. Its conversion bench ran into its 30-minute
-  time-out at every corner, and its first thd_off deck failed to load the
-  kit's models (see "Split THD deck without the kit's models" in
-  `doc/failures.rst`), so that run ends in SIGNOFF FAIL.
-- **rerun 1ec1f4c**: the conversion and thd_off benches of commit 1ec1f4c,
-  which fixes both, run on their own with `signoff sim`.
-- **CI fd51bf5**: the earlier CI run, for rows whose circuits did not change.
+Every figure below comes from the schematic, in the CI run of commit e811ea4:
+one `.ci/run` in a clean clone on 2026-12-20, which ended in SIGNOFF FAIL only
+because the RITC improvement was not yet in `signoff/pending`. The
+whole-stage decks run trapezoidal integration with steps of 20 ps at most
+(see "Thresholds and THD moved with the integration method" in
+`doc/failures.rst`), so THD, the thresholds and the RITC improvement differ
+from earlier runs with gear at 100 ps.
 
 The trim codes are the procedure's at typical (VTC_TRIM 4, DT_TRIM 15), and
 mid codes at slow and fast, where the procedure stops. Rows that miss stand
 in `signoff/pending` with their reasons.
 
-| Row | Limit | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| function_typical, conversion errors | 0 | 0 | | | rerun 1ec1f4c |
-| function, conversion errors | 0 | 0 | 0 | 4 | rerun 1ec1f4c |
-| stage gain (own row) | 3.6 to 4.4 | 4.33 | 3.58 | 3.92 | rerun 1ec1f4c |
-| cut-off before CLK fall (own row) | 0.5 ns or more | 1.37 ns | -0.08 ns | 2.27 ns | rerun 1ec1f4c |
-| window drift, conversion bench (own row) | 0.1 % | 0.103 % | 1.25 % | 0.032 % | rerun 1ec1f4c |
-| dt per code against the full-residue dt (own row) | 10 % | 27.2 % | 820 % | 185 % | rerun 1ec1f4c |
-| residue THD, RITC on (thd, thd_typical) | -55 dB | -62.33 dB | +5.33 dB | -63.43 dB | CI 6ae901e |
-| residue THD, stretch | -60 dB | -62.33 dB | +5.33 dB | -63.43 dB | CI 6ae901e |
-| residue THD, RITC off (stretch) | -55 dB | -56.05 dB | | | rerun 1ec1f4c |
-| RITC improvement | 6 dB or more | 6.28 dB | | | CI 6ae901e and rerun 1ec1f4c |
-| window drift, thd bench (own row) | 0.1 % | 0.125 % | 2.11 % | 0.070 % | CI 6ae901e |
-| thd_mismatch, worst of 20 samples | -52 dB | | -38.37 dB (9 of 20 samples at -52 dB or better) | | CI 6ae901e |
-| threshold_error, worst of 20 samples | 25 mV | | 73.8 mV over the 12 samples located, 8 not located | | CI 6ae901e |
-| dt_error | 10 % | 47.7 % | stops | stops | CI 6ae901e |
-| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.76 mW | | | CI 6ae901e |
-| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 | CI 6ae901e |
-| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172.7 | 167.4 | 194.8 | CI 6ae901e |
-| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `make test` in CI 6ae901e |
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| function_typical, conversion errors | 0 | 0 | | |
+| function, conversion errors | 0 | 0 | 0 | 4 |
+| stage gain (own row) | 3.6 to 4.4 | 4.33 | 3.59 | 3.92 |
+| cut-off before CLK fall (own row) | 0.5 ns or more | 1.37 ns | -0.08 ns | 2.27 ns |
+| window drift, conversion bench (own row) | 0.1 % | 0.064 % | 1.22 % | 0.013 % |
+| dt per code against the full-residue dt (own row) | 10 % | 11.4 % | 867 % | 203 % |
+| residue THD, RITC on (thd, thd_typical) | -55 dB | -59.90 dB | +1.79 dB | -63.58 dB |
+| residue THD, stretch | -60 dB | -59.90 dB | +1.79 dB | -63.58 dB |
+| residue THD, RITC off (stretch) | -55 dB | -55.49 dB | | |
+| RITC improvement | 6 dB or more | 4.41 dB | | |
+| window drift, thd bench (own row) | 0.1 % | 0.055 % | 2.06 % | 0.034 % |
+| thd_mismatch, worst of 20 samples | -52 dB | | -38.36 dB (7 of 20 samples at -52 dB or better) | |
+| threshold_error, worst of 20 samples | 25 mV | | 68.4 mV over the 15 samples located, 5 not located | |
+| dt_error | 10 % | 45.7 % | stops | stops |
+| power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.76 mW | | |
+| IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 |
+| input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172.7 | 167.4 | 194.8 |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 
-In the THD runs at typical, H2 and H3 are -68.9 and -64.5 dB with RITC on,
-and -79.2 and -56.1 dB with RITC off, and the largest other bin is
--78.2 dB (bin 20). At slow the thresholds sit within about 40 mV of zero at
-mid trim codes, so the 80 mVpp sine crosses into codes +1 and -1 and the
-record's THD and drift are meaningless there. The block rows (FIA, replica,
-cut-off clock, residue generator, CDAC, logic delays) were met at every corner
-in CI 6ae901e, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast
-against 0.96 to 1.04. The model and the datasheet are not built yet.
+At typical, H2 and H3 are -72.7 and -60.5 dB with RITC on, and -82.3 and
+-55.5 dB with RITC off. RITC takes only 5 dB off H3, because the procedure
+wants dt at full residue of 45.4 ps and DT_TRIM 15, the top code, gives
+24.6 ps. At slow the thresholds sit within about 40 mV of zero at mid trim
+codes, so the 80 mVpp sine crosses into codes +1 and -1 and the record's THD
+and drift are meaningless there. In five of the twenty threshold samples an
+arbiter decided against its edge times at a level 50 mV or more from any
+threshold, so those samples give no figure. The block rows (FIA, replica,
+cut-off clock, residue generator, CDAC, logic delays) were met at every
+corner, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against
+0.96 to 1.04. The model and the datasheet are not built yet.
 
 ## Drawn core
 
@@ -84,17 +83,16 @@ The FIA, its replica and the cut-off clock are drawn by Magic scripts in
 split in two halves placed mirror-wise with dummies at both ends, and its
 2 pF reservoir is two MIMs of 25.8 um. Each cell has its own configuration of
 kind analog (`signoff/fia.toml`, `signoff/fia_replica.toml`,
-`signoff/cutoff_clock.toml`) with one row on the block alone. The areas,
-the replica's and the cut-off clock's extracted figures and every schematic
-figure below come from CI 6ae901e. The FIA's extracted gain comes from
-`signoff sim` runs of commit 1716e94, before its dividers and load trim
-changed: in CI 6ae901e its extracted bench ran into its time-out.
+`signoff/cutoff_clock.toml`) with one row on the block alone. The areas and
+every figure below come from the CI run of commit e811ea4, the extracted ones
+from the drawn blocks' configurations and the schematic ones from the stage's.
+The wiring capacitance was read at commit 1716e94.
 
 | Cell | DRC errors | LVS | Area (um^2) | Wiring (fF) | Row | Extracted | Schematic |
 |---|---|---|---|---|---|---|---|
-| fia | 0 | match | 11483 | 538 (commit 1716e94) | fia_gain, typ / slow / fast | 3.47 / 2.95 / 3.38 | 4.16 / 3.75 / 3.97 |
-| cutoff_clock | 0 | match | 17379 | 793 (commit 1716e94) | dt_trim_step, typ / slow | 8.19 % / 9.95 % | 7.24 % at typ |
-| fia_replica | 0 | match | 48308 | 1785 (commit 1716e94) | replica_startup, slow | -0.33 ns | 0.79 ns |
+| fia | 0 | match | 11483 | 538 | fia_gain, typ / slow / fast | 3.69 / 3.31 / 3.54 | 4.16 / 3.75 / 3.97 |
+| cutoff_clock | 0 | match | 17379 | 793 | dt_trim_step, typ / slow / fast | 8.19 / 9.95 / 8.90 % | 7.24 / 7.62 / 7.63 % |
+| fia_replica | 0 | match | 48308 | 1785 | replica_startup, typ / slow / fast | 0.81 / -0.33 / 1.82 ns | 2.12 / 0.79 / 2.73 ns |
 
 The rows miss on extraction (see the layout notes in `doc/failures.rst`), so
 the stage's own configuration still simulates the three schematics and no
@@ -168,15 +166,15 @@ make test     # measurement and trim tests, and the logic testbench
 ```
 
 Both commands build what they need first, the Python venv in `build/venv`
-included. The first runs for about 55 minutes on one thread. Other targets:
+included. The first runs for about 40 minutes on two threads. Other targets:
 `make netlist` (xschem leaves to SPICE), `make rtl`, `make flow`
 (the conversion control through the stock flow), `make trim` (the production
 procedure at every corner, which rewrites `trim/codes.csv`) and
 `make logic-delay` (the bridge delays of the logic at every corner, which
 rewrites `spice/logic_delay.spice`), `make layout` and `make pictures` (the
 drawn cells and their pictures), and the records `make thd-split-record`,
-`make reltol-record` and `make xtrtol-record`, which write to
-`build/records/`. CI runs `.ci/run`.
+`make reltol-record`, `make xtrtol-record` and `make method-record`, which
+write to `build/records/`. CI runs `.ci/run`.
 
 ## Where things are
 
@@ -196,27 +194,26 @@ drawn cells and their pictures), and the records `make thd-split-record`,
 
 ## CPU
 
-One whole-stage conversion costs 40 to 50 s of one thread with the standard
-cells around the logic, the dummy unit and the replica in place, against the
-plan's 25 s. In a 24-conversion deck at typical, device evaluation took 91 %
-of the time, and the stage has 1058 MOS devices (the flash 472, the CDAC 154,
-the logic's standard cells 96), so nothing in the benches' own stimulus or
-loads is worth cutting. The option xtrtol = 7 halves the cost but moves THD
-from -62.3 to -53.3 dB, so the benches keep trtol 1.
+One whole-stage conversion costs about 35 s of one thread, against the
+plan's 25 s. The stage has 1058 MOS devices (the flash 472, the CDAC 154, the
+logic's standard cells 96) and device evaluation takes about 90 % of the
+time, so the cost is set by the number of time points. XSPICE holds trtol at
+1, and looser settings moved the residue by millivolts (xtrtol = 7 moved THD
+from -62.3 to -53.3 dB). The whole-stage decks run trapezoidal integration
+with steps of 20 ps at most, which needs about a fifth fewer Newton
+iterations than gear at the default step limit and comes nearer a 5 ps run.
 
-The THD benches run as four decks of 18 conversions side by side (two
-warm-ups each, then 16 samples), which gave -62.06 dB at typical against
--62.33 dB from one 66-conversion deck in the CI run of commit fd51bf5, in
-23.6 minutes on a shared machine and 63.9 CPU-minutes. The step bench runs
-one warm-up, the trim bench its three batches side by side, and the
-crossed-unit fault only the six-conversion codes bench. The CI run of commit
-fd51bf5 took 96 minutes on 8 cores, with the THD benches at about 50 minutes
-each. In the CI run of commit 6ae901e the THD decks of all corners, the step
-bench's samples, the conversion bench and the drawn blocks' configurations
-shared the 8 cores at once, and the THD decks again took about 50 minutes,
-while the conversion bench ran into its time-out. Its spec check took
-7154 s, the planted faults 304 s, and the whole `.ci/run` about 128
-minutes, past the hard limit of 120. CI now runs the drawn
-blocks' configurations after the stage's. A whole CI pass still holds about
-560 CPU-minutes of conversions, so a machine with 2 cores would not finish
-it within CI's 120-minute limit (pending row ci_time).
+The THD benches run two decks of 34 conversions side by side (two warm-ups
+each, then 32 samples), about 40 CPU-minutes a corner. The step bench runs
+one warm-up and stops after its last hold, the threshold bench two warm-ups
+and six levels, the trim bench its three batches side by side, and the
+crossed-unit fault only the six-conversion codes bench. CI runs the drawn
+blocks' configurations beside the stage's, each into its own log, and every
+configuration has a patience of 2, since time-outs are counted on the wall
+clock.
+
+In the CI run of commit e811ea4 on 8 cores, the stage's spec check took
+4865 s, the planted faults 243 s, and the whole `.ci/run` 87 minutes with
+623 CPU-minutes. That is within the hard limit of 120 on 8 cores, but past
+the plan's 60, and a machine with 2 cores would need about five hours
+(pending row ci_time).
