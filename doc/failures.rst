@@ -87,6 +87,21 @@ Dummy unit fired early
    0.5 mV, at every corner. Two long-channel stages (0.6 um, then 0.5 um)
    put it 94 to 118 ps after, and the row drive_ready holds it there.
 
+Dummy unit late in the stage
+   The block bench drove all 36 unit inputs of its three cases from one
+   buffer, so its full-scale residue settled 0.99 ns after DONE at slow,
+   against about 0.63 ns in the stage, where each line carries two inputs.
+   Tuned to that bench, the long-channel stages held START about 0.55 ns
+   longer than the drive needed, and at slow the cut-off came after CLK
+   fall. Each line of the bench now has its own AND2 and buffer with the
+   stage's load, and the dummy's delay stages are 0.13 um and 0.25 um long.
+   RDY follows 0.5 mV settling by 91, 145 and 246 ps at fast, typ and slow
+   (cdac_half bench, schematic), and in a four-conversion stage deck at
+   slow START came 0.34 ns earlier, with the cut-off 0.27 ns before CLK
+   fall. A sense inverter with a lower threshold gave 71, 120 and 208 ps,
+   so the spread between the corners comes from the detector's own gates
+   and stays.
+
 
 Sources floating between integrations
    With switches between the inverters' sources and the reservoir, the
@@ -435,7 +450,8 @@ Thresholds and THD moved with the integration method
    whole-stage decks now run trapezoidal with steps of 20 ps at most. It
    placed the thresholds within 0.8 mV of the 5 ps run and the residues
    within 0.21 mV, with 12,924 Newton iterations in the four-conversion
-   deck against 15,900 for gear. These comparisons were one-off decks.
+   deck against 15,900 for gear. These comparisons were one-off decks on
+   the schematic at commit 1b3a3cd.
    `make method-record` repeats the THD comparison of gear at 100 ps
    against the benches' setting.
 

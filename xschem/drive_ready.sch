@@ -51,25 +51,25 @@ C {lab_pin.sym} 500 360 0 0 {name=l24 lab=DBOT}
 C {lab_pin.sym} 540 390 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 540 360 0 1 {name=l26 lab=VSS}
 T {sense} 480 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 360 0 0 {name=MPT1 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 360 0 0 {name=MPT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 1 {name=l27 lab=S1}
 C {lab_pin.sym} 1020 360 0 0 {name=l28 lab=SB}
 C {lab_pin.sym} 1060 330 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} 1060 360 0 1 {name=l30 lab=VDDD}
-T {long devices: the plate settles a few time constants more} 1000 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 360 0 0 {name=MNT1 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum: the sense edge already trails the units' settling} 1000 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 360 0 0 {name=MNT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 330 0 1 {name=l31 lab=S1}
 C {lab_pin.sym} 1540 360 0 0 {name=l32 lab=SB}
 C {lab_pin.sym} 1580 390 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1580 360 0 1 {name=l34 lab=VSS}
 T {as MPT1} 1520 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 360 0 0 {name=MPT2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 360 0 0 {name=MPT2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 390 0 1 {name=l35 lab=RDYB}
 C {lab_pin.sym} 2060 360 0 0 {name=l36 lab=S1}
 C {lab_pin.sym} 2100 330 0 1 {name=l37 lab=VDDD}
 C {lab_pin.sym} 2100 360 0 1 {name=l38 lab=VDDD}
-T {long too, for the rest of the settling} 2040 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 360 0 0 {name=MNT2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.25u holds RDY about 90 ps past 0.5 mV settling at fast} 2040 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 360 0 0 {name=MNT2 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=l39 lab=RDYB}
 C {lab_pin.sym} 2580 360 0 0 {name=l40 lab=S1}
 C {lab_pin.sym} 2620 390 0 1 {name=l41 lab=VSS}

@@ -27,14 +27,19 @@ vvcma vcma 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcma - 25p} 0 {t_vcma + 25p} {vdd
 vvcmb vcmb 0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 {t_vcmb - 25p} 0 {t_vcmb + 25p} {vdd} 8.8n {vdd} 8.85n 0)
 vdone done 0 pwl(0 0 8.85n 0 8.9n {vdd})
 
-* unit lines from the logic's gated AND2 and output buffer, as in the stage, and the
-* dummy unit that tells the phase generator when the drive is complete
-xdand dgate done vdda vdda vss sg13g2_and2_1
-xdbuf dline dgate vdda vss sg13g2_buf_4
-xrand rgate done vdda vdda vss sg13g2_and2_1
-xrbuf rline rgate vdda vss sg13g2_buf_4
+* Each unit line has its own gated AND2 and output buffer, and its stage load: the HI
+* pre-driver of one half, the LO switch of the other and 15 fF of wire. Lines of
+* units that stay low are tied to vss. The dummy unit, on a line of its own, tells
+* the phase generator when the drive is complete.
+.subckt unitline done line vdd vss
+xand gate done vdd vdd vss sg13g2_and2_1
+xbuf line gate vdd vss sg13g2_buf_4
+cw line vss 15f
+.ends
+xrline done rline vdda vss unitline
 xready rline ready vrefp vcm vdda vdda vss drive_ready
-cready ready vss 5f
+* 8 fF of wire and the phase generator's START gate
+cready ready vss 13f
 
 * Vin 400 mV, code 3, full-scale step on the bottom plates
 vsp0 srcp0 0 0.8
@@ -43,8 +48,14 @@ rsp0 srcp0 vinp0 25
 rsn0 srcn0 vinn0 25
 xbp0 vinp0 gp0 track vdda vss bootstrap
 xbn0 vinn0 gn0 track vdda vss bootstrap
-xcp0 vinp0 gp0 topp0 topsw vcma vcmb dline dline dline dline dline dline vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
-xcn0 vinn0 gn0 topn0 topsw vcma vcmb vss vss vss vss vss vss dline dline dline dline dline dline vrefp vrefn vcm vdda vss cdac_half
+xl00 done l00 vdda vss unitline
+xl01 done l01 vdda vss unitline
+xl02 done l02 vdda vss unitline
+xl03 done l03 vdda vss unitline
+xl04 done l04 vdda vss unitline
+xl05 done l05 vdda vss unitline
+xcp0 vinp0 gp0 topp0 topsw vcma vcmb l00 l01 l02 l03 l04 l05 vss vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xcn0 vinn0 gn0 topn0 topsw vcma vcmb vss vss vss vss vss vss l00 l01 l02 l03 l04 l05 vrefp vrefn vcm vdda vss cdac_half
 xlp0 topp0 vss cap_cmim w=6.3u l=6.3u m=1
 xln0 topn0 vss cap_cmim w=6.3u l=6.3u m=1
 
@@ -55,8 +66,14 @@ rsp1 srcp1 vinp1 25
 rsn1 srcn1 vinn1 25
 xbp1 vinp1 gp1 track vdda vss bootstrap
 xbn1 vinn1 gn1 track vdda vss bootstrap
-xcp1 vinp1 gp1 topp1 topsw vcma vcmb dline dline dline vss vss vss vss vss vss dline dline dline vrefp vrefn vcm vdda vss cdac_half
-xcn1 vinn1 gn1 topn1 topsw vcma vcmb vss vss vss dline dline dline dline dline dline vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xl10 done l10 vdda vss unitline
+xl11 done l11 vdda vss unitline
+xl12 done l12 vdda vss unitline
+xl13 done l13 vdda vss unitline
+xl14 done l14 vdda vss unitline
+xl15 done l15 vdda vss unitline
+xcp1 vinp1 gp1 topp1 topsw vcma vcmb l10 l11 l12 vss vss vss vss vss vss l13 l14 l15 vrefp vrefn vcm vdda vss cdac_half
+xcn1 vinn1 gn1 topn1 topsw vcma vcmb vss vss vss l13 l14 l15 l10 l11 l12 vss vss vss vrefp vrefn vcm vdda vss cdac_half
 xlp1 topp1 vss cap_cmim w=6.3u l=6.3u m=1
 xln1 topn1 vss cap_cmim w=6.3u l=6.3u m=1
 
@@ -67,8 +84,14 @@ rsp2 srcp2 vinp2 25
 rsn2 srcn2 vinn2 25
 xbp2 vinp2 gp2 track vdda vss bootstrap
 xbn2 vinn2 gn2 track vdda vss bootstrap
-xcp2 vinp2 gp2 topp2 topsw vcma vcmb dline vss vss vss vss vss vss dline dline dline dline dline vrefp vrefn vcm vdda vss cdac_half
-xcn2 vinn2 gn2 topn2 topsw vcma vcmb vss dline dline dline dline dline dline vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
+xl20 done l20 vdda vss unitline
+xl21 done l21 vdda vss unitline
+xl22 done l22 vdda vss unitline
+xl23 done l23 vdda vss unitline
+xl24 done l24 vdda vss unitline
+xl25 done l25 vdda vss unitline
+xcp2 vinp2 gp2 topp2 topsw vcma vcmb l20 vss vss vss vss vss vss l21 l22 l23 l24 l25 vrefp vrefn vcm vdda vss cdac_half
+xcn2 vinn2 gn2 topn2 topsw vcma vcmb vss l21 l22 l23 l24 l25 l20 vss vss vss vss vss vrefp vrefn vcm vdda vss cdac_half
 xlp2 topp2 vss cap_cmim w=6.3u l=6.3u m=1
 xln2 topn2 vss cap_cmim w=6.3u l=6.3u m=1
 
