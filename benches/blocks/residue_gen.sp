@@ -41,10 +41,11 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={m}
 .control
 set num_threads=1
 
-* Tu and Td at zero input
+* Tu and Td at zero input. Steps are held to 5 ps, because at 10 ps the time residue moved
+* by up to 1.2 ps at typ.
 alterparam vin=0
 reset
-tran 2p 3n
+tran 5p 3n
 let half = v(vddd)[0] / 2
 meas tran t_p0 when v(xf.p0)=$&half rise=1
 meas tran t_p3 when v(xf.p3)=$&half rise=1
@@ -68,7 +69,7 @@ echo vin_mv code code_at_strobe tres_ps expected_ps error_ps decided_after_tip_p
 foreach level -375 -260 -240 -160 -152 -148 -140 -60 -52 -48 -40 -20 0 20 40 48 52 60 140 148 152 160 240 260 375
   alterparam vin = $level
   reset
-  tran 2p 3n
+  tran 5p 3n
   let half = v(vddd)[0] / 2
   let t_tip = 0
   let t_rp = 0
