@@ -455,6 +455,14 @@ Thresholds and THD moved with the integration method
    `make method-record` repeats the THD comparison of gear at 100 ps
    against the benches' setting.
 
+THD not settled at 20 ps steps
+   At typical, the split THD bench limited to 10 ps steps read -58.65 dB
+   (H2 -67.3 dB, H3 -59.8 dB) against -59.90 dB (H2 -72.7 dB, H3 -60.5 dB)
+   at the benches' 20 ps, on the schematic at commit 6aae714. Mostly H2
+   moves, by 5 dB. Halving the step doubles the cost of every THD bench, so
+   the benches stay at 20 ps and a THD figure at typical carries about
+   1.3 dB of this error. `THD_MAX_STEP=10p` repeats the run.
+
 THD at reltol 1e-4 past the time-out
    The split THD bench at reltol 1e-4 reached 16 of its 18 conversions a
    deck in the bench's 30 minutes on a shared machine, so the comparison
