@@ -8,23 +8,23 @@ core::begin cutoff_clock
 set lower {
     {MPS2   pmos 0.3   0.13 1  X2 NK VDDD VDDD}
     {MPS1   pmos 0.3   0.13 1  X2 PK VDDD VDDD}
-    {MNS4   nmos 1.5   0.13 1  S3 PK VSS VSS}
-    {MNS3   nmos 1.5   0.13 1  X2 NK S3 VSS}
-    {MNS2   nmos 1.5   0.13 1  S1 NK VSS VSS}
-    {MNS1   nmos 1.5   0.13 1  X2 PK S1 VSS}
+    {MNS4   nmos 4.5   0.13 1  S3 PK VSS VSS}
+    {MNS3   nmos 4.5   0.13 1  X2 NK S3 VSS}
+    {MNS2   nmos 4.5   0.13 1  S1 NK VSS VSS}
+    {MNS1   nmos 4.5   0.13 1  X2 PK S1 VSS}
     {MPF4   pmos 0.3   0.13 1  X1 PK F3 VDDD}
     {MPF3   pmos 0.3   0.13 1  F3 NK VDDD VDDD}
     {MPF2   pmos 0.3   0.13 1  X1 NK F1 VDDD}
     {MPF1   pmos 0.3   0.13 1  F1 PK VDDD VDDD}
-    {MNF2   nmos 1.5   0.13 1  X1 NK VSS VSS}
-    {MNF1   nmos 1.5   0.13 1  X1 PK VSS VSS}
+    {MNF2   nmos 4.5   0.13 1  X1 NK VSS VSS}
+    {MNF1   nmos 4.5   0.13 1  X1 PK VSS VSS}
     {MNBN2  nmos 1     0.13 1  NK NJ VSS VSS}
-    {MPBN2  pmos 10    0.13 1  NK NJ VDDD VDDD}
-    {MNBN1  nmos 4     0.13 1  NJ NI VSS VSS}
+    {MPBN2  pmos 10    0.13 2  NK NJ VDDD VDDD}
+    {MNBN1  nmos 6     0.13 1  NJ NI VSS VSS}
     {MPBN1  pmos 1     0.13 1  NJ NI VDDD VDDD}
     {MNBP2  nmos 1     0.13 1  PK PJ VSS VSS}
-    {MPBP2  pmos 10    0.13 1  PK PJ VDDD VDDD}
-    {MNBP1  nmos 4     0.13 1  PJ PI VSS VSS}
+    {MPBP2  pmos 10    0.13 2  PK PJ VDDD VDDD}
+    {MNBP1  nmos 6     0.13 1  PJ PI VSS VSS}
     {MPBP1  pmos 1     0.13 1  PJ PI VDDD VDDD}
     {MPNX   pmos 3     0.13 1  NI EN RP VDDD}
     {MNNX   nmos 3     0.13 1  NI ENB RP VSS}
@@ -47,16 +47,16 @@ set lower {
 # pulse gates and the steering pair lead to the MIMs, so X1, X2, GY, S and Y stay
 # short; the mirror bank follows the MIMs
 set upper {
-    {MPOR   pmos 2     0.13 1  OR X1 VDDD VDDD}
+    {MPOR   pmos 6     0.13 1  OR X1 VDDD VDDD}
     {MNOR   nmos 0.3   0.13 1  OR X1 VSS VSS}
-    {MPH1   pmos 0.6   0.13 1  X2A X2 VDDD VDDD}
-    {MNH1   nmos 0.3   0.13 1  X2A X2 VSS VSS}
-    {MPL    pmos 1.2   0.13 1  X2D X2A VDDD VDDD}
-    {MNL    nmos 0.6   0.13 1  X2D X2A VSS VSS}
-    {MNY1   nmos 4     0.13 1  GY OR Y1 VSS}
-    {MNY2   nmos 4     0.13 1  Y1 X2D VSS VSS}
+    {MPH1   pmos 1.2   0.13 1  X2A X2 VDDD VDDD}
+    {MNH1   nmos 0.6   0.13 1  X2A X2 VSS VSS}
+    {MPL    pmos 2.4   0.13 1  X2D X2A VDDD VDDD}
+    {MNL    nmos 1.2   0.13 1  X2D X2A VSS VSS}
+    {MNY1   nmos 8     0.13 1  GY OR Y1 VSS}
+    {MNY2   nmos 8     0.13 1  Y1 X2D VSS VSS}
     {MPY1   pmos 1     0.13 1  GY OR VDDD VDDD}
-    {MPY2   pmos 2     0.13 1  GY X2D VDDD VDDD}
+    {MPY2   pmos 6     0.13 1  GY X2D VDDD VDDD}
     {MNGD   nmos 2     0.13 1  GD GY VSS VSS}
     {MPGD   pmos 1.5   0.13 1  GD GY VDDD VDDD}
     {MCB    nmos 2     4    1  VCAS VBN VSS VSS}
