@@ -87,7 +87,7 @@ set mirror {
     {MNT2   nmos 0.3   0.13 1  DT2B DT2 VSS VSS}
 }
 
-set order {RP RN PI NI PK NK X1 VDDD X2 GY VSS S RAMP Y START}
+set order {PI RP RN NI VSS PK X1 NK VDDD X2 GY RAMP S Y START}
 lassign [core::mos_row cutoff_clock $lower 2.0] - row_top
 set base [expr {$row_top + 1.0}]
 set nets {}
