@@ -72,7 +72,7 @@ set mirror {
     {MO2    pmos 2.065 1    17 P2 NP VDDD VDDD}
     {MO     pmos 2     1    52 PO NP VDDD VDDD}
     {MDP    pmos 2     1    5  NP NP VDDD VDDD}
-    {MDP3   pmos 2.06  1    4  P3 NP VDDD VDDD}
+    {MDP3   pmos 2.03  1    4  P3 NP VDDD VDDD}
     {MS3    pmos 1     0.13 1  NP DT3 P3 VDDD}
     {MNO    nmos 0.5   2    13 NP ND VSS VSS}
     {MNO0   nmos 0.515 2    1  N0 ND VSS VSS}

@@ -375,7 +375,7 @@ C {lab_pin.sym} 700 1400 0 0 {name=l234 lab=NP}
 C {lab_pin.sym} 740 1430 0 0 {name=l235 lab=NP}
 C {lab_pin.sym} 740 1400 0 0 {name=l236 lab=VDDD}
 T {mirror diode, 5 units} 680 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MDP3 l=1u w=2.06u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=MDP3 l=1u w=2.03u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1370 0 0 {name=l237 lab=VDDD}
 C {lab_pin.sym} 940 1400 0 0 {name=l238 lab=NP}
 C {lab_pin.sym} 980 1430 0 0 {name=l239 lab=P3}
