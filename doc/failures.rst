@@ -311,6 +311,27 @@ Steering node swing
    The node rose 0.26 V at fast while both switches were briefly off at the
    end of the pulse. 30 fF on the node holds it to 94 to 106 mV.
 
+DT_TRIM saturated at typical
+   RITC on against off gained only 4.41 dB at typ in the CI run of commit
+   e811ea4. The procedure asked for dt of 45.4 ps at full residue, and
+   DT_TRIM 15, its top code, gave 24.6 ps. The TVC carried 28 fC per ns of
+   residue at mid code. Its output mirror now has 52 units instead of 21,
+   with the DT2 part, the steering switches, the cascode and the 216 fF on
+   Y scaled to match, which gives 71 fC/ns at typ (cutoff_clock bench,
+   schematic). The DT_TRIM rows hold at every corner, and the supply
+   current rose from 65 to 137 uA at typ.
+
+Charge rounded off near zero residue
+   Against a line through the origin, the charge falls short by 3.8, 5.7
+   and 6.0 ps of residue at 5, 10 and 20 ps at typ, and by up to 12.9 ps
+   at slow (cutoff_clock bench, schematic). When the two edges nearly
+   coincide, the first-edge NOR falls about 4 ps early and the second-edge
+   NAND about 7 ps late, so the charge at zero residue is too high. A
+   longer fixed delay flattened it without an offset but raised the fixed
+   charge to 10 fC, which lengthens every window, so it was not taken. An
+   NMOS steering pair lost 2.8 fC into the dump, and a shared tail on the
+   detectors doubled the shortfall at 20 ps.
+
 FIA and its replica
 -------------------
 
@@ -463,6 +484,18 @@ THD not settled at 20 ps steps
    the benches stay at 20 ps and a THD figure at typical carries about
    1.3 dB of this error. `THD_MAX_STEP=10p` repeats the run.
 
+Lighter FIA deck, tried and not taken
+   A gain-only copy of the FIA block bench (all 14 cases kept, because 8
+   cases read 0.5 % low from the lighter load on the shared lines) ran at
+   trapezoidal reltol 1e-3. On the schematic at 10 ps steps it read within
+   0.15 % of the full deck in a third of the time. On the extracted FIA the
+   sparse solver klu read the gain 5 % low (3.51 against 3.69 at typ), and
+   without klu at 5 ps steps it read 3.685, 3.255 and 3.511 at typ, slow
+   and fast against 3.69, 3.31 and 3.54 from the full deck, in 470 s
+   against 1460 s at typ. The slow corner is 1.7 % off, so the drawn FIA's
+   configuration keeps the full deck. Why klu disagrees on the extracted
+   netlist alone is not known.
+
 THD at reltol 1e-4 past the time-out
    The split THD bench at reltol 1e-4 reached 16 of its 18 conversions a
    deck in the bench's 30 minutes on a shared machine, so the comparison
@@ -515,6 +548,17 @@ Cut-off clock's charge halved on the extracted netlist
    14.4 ps against 0.06 ps (cutoff_clock block bench). The TVC's nodes S
    and Y run long tracks to the far end of the row. A placement by signal
    flow is the fix, and is not drawn.
+
+Cut-off clock asymmetric on the extracted netlist
+   With the TVC beside its MIMs and stronger detectors and pulse gates, the
+   extracted cell carries 54, 44 and 60 fC/ns at typ, slow and fast against
+   about 71 on the schematic, but dt_symmetry is 29, 53 and 18 ps and
+   dt_trim_step 8.56, 8.47 and 9.28 % (cutoff_clock block bench on the
+   drawn cell). The N edge arrives 11 ps after the P edge at zero residue,
+   mostly from the N mux, whose input carries 12 fF to VSS against 7 fF on
+   the P side, and from the P and N devices sitting at different places in
+   the row. Mirroring the P and N mux and buffers about the row's centre
+   is the next fix.
 
 Replica late on the extracted netlist
    The extracted replica ends the first window 0.33 ns after CLK fall at
