@@ -259,6 +259,23 @@ VTC pair, tried and not taken into the stage
    deviation to 47 and 171 mV but put Kvtc/Tu at 1.13 at typ. The stage
    keeps the single-ended VTCs until the pair holds its end codes.
 
+VTC pair, second try
+   A wider input pair (W 30 um), a harder-skewed trip inverter and no ramp
+   capacitor besides the input drains held Kvtc/Tu at 1.000, 0.966 and
+   1.031 of its design value at typ, slow and fast (vtc bench), and cut
+   the deviation at +-400 mV to 55, 161 and 23 mV. The nominal threshold
+   bench located every threshold within 10.3, 14.0 and 7.6 mV. The stage
+   failed, though. The ramp, set by the input drains' capacitance over
+   their current, lasts about 1.7 ns at typ, so the FIA started 3.9 ns
+   after CLK rise at typ and 4.9 ns at slow, where its window ran past CLK
+   fall and the residue read zero. The codes bench gave 1, 2 and 1 errors
+   at typ, slow and fast, and at +-375 mV the residue was compressed to
+   214 mV at typ. The tails' output conductance is part of Kvtc (with
+   ideal tails Kvtc at slow fell from 1.31 to 0.83 ps/mV), and cascoding
+   them leaves no headroom under the 0.43 V plate of the end codes. A
+   faster pair needs the drains isolated from the ramp node by a cascode
+   with its own bias line. The stage keeps the single-ended VTCs.
+
 Stage Kvtc three times the block bench's
    This is the cause behind "Kvtc of 1.39 ps/mV in the stage" and "Longer
    VTC input device". In the stage the top plates settle about 0.15 ns
