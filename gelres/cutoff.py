@@ -19,7 +19,6 @@ TRIM_POINTS = (40, 80)
 LINEAR_FROM = 5
 I_REPLICA = 40e-6
 PRINTED = (10, 20, 40, 80, 100)
-ROUNDED = (5, 10, 20)
 
 
 def read_table(lines):
@@ -73,24 +72,6 @@ def sweep_figures(table):
     return figures
 
 
-def rounding_figures(table):
-    """Q(Tres) - Q(0) against a line through the origin, in ps of Tres.
-
-    The slope is the one between the trim points at mid code, so a dead zone
-    reads negative and a kink that is rounded off reads the same way.
-    """
-    low, high = TRIM_POINTS
-    slope = (table[(high, MID, 1)] - table[(low, MID, 1)]) / (high - low)
-    if not slope > 0:
-        raise BenchDataError(f"charge does not grow between {low} and {high} ps")
-    zero = table[(0, MID, 1)]
-    figures = {}
-    for t in ROUNDED:
-        charge = (table[(t, MID, 1)] + table[(-t, MID, 1)]) / 2
-        figures[f"round_{t}_ps"] = (charge - zero) / slope - t
-    return figures
-
-
 def trim_figures(table):
     """DT_TRIM law from the slope between the two trim points at each code."""
     low, high = TRIM_POINTS
@@ -109,7 +90,6 @@ def trim_figures(table):
 def report(lines):
     table = read_table(lines)
     figures = sweep_figures(table)
-    figures.update(rounding_figures(table))
     figures.update(trim_figures(table))
     return figures
 

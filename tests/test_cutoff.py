@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from gelres import cutoff
@@ -36,8 +34,6 @@ def test_known_law():
     assert figures["dt_step_min_pct"] == pytest.approx(7, rel=1e-4)
     assert figures["dt_span_low"] == pytest.approx(1.07 ** -8, rel=1e-4)
     assert figures["dt_span_high"] == pytest.approx(1.07 ** 7, rel=1e-4)
-    for t in cutoff.ROUNDED:
-        assert figures[f"round_{t}_ps"] == pytest.approx(0, abs=1e-3)
 
 
 def test_trim_ratio_not_inverted():
@@ -74,24 +70,6 @@ def test_offset_against_ritc_off():
     lines[-1] = f"qtab 40 8 0 {(FIXED - 0.05) * 1e-15:.6e}"
     figures = cutoff.report(lines)
     assert figures["dt_offset_ps"] == pytest.approx(2, rel=1e-3)
-
-
-def test_dead_zone_reads_as_rounding():
-    def charge(t, code):
-        return FIXED + SLOPE * max(abs(t) - 3, 0) * 1.07 ** (code - 8)
-    figures = cutoff.report(table_lines(charge))
-    for t in cutoff.ROUNDED:
-        assert figures[f"round_{t}_ps"] == pytest.approx(-3, rel=1e-3)
-
-
-def test_rounded_kink_reads_per_point():
-    def charge(t, code):
-        return FIXED + SLOPE * (abs(t) + 4 * math.exp(-abs(t) / 5)) * 1.07 ** (code - 8)
-    figures = cutoff.report(table_lines(charge))
-    for t in cutoff.ROUNDED:
-        expected = -4 * (1 - math.exp(-t / 5))
-        assert figures[f"round_{t}_ps"] == pytest.approx(expected, abs=0.02)
-    assert figures["round_5_ps"] > figures["round_20_ps"]
 
 
 def test_dead_zone_shows_as_linearity_error():

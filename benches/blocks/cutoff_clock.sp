@@ -47,7 +47,7 @@ xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends
 
 .option method=gear reltol=1e-4
-.save i(vramp) i(vddc) v(xc.s) v(xc.y) v(xc.po) v(vddc)
+.save i(vramp) i(vddc) v(xc.s)
 
 * Each run prints "qtab TRES_PS CODE RITC Q"; gelres.cutoff turns the table into figures.
 .control
@@ -83,29 +83,18 @@ tran 2p 3.8n
 meas tran q integ i(vramp) from=1.6n to=3.8n
 echo qtab 40 8 0 $&q
 
-* headroom at the largest charge: steering node, cascode and Y
+* steering node swing at the largest current
 alterparam ritc = 1
 alterparam code = 15
-alterparam tres = 100e-12
 reset
 tran 2p 3.8n
 meas tran s_max max v(xc.s) from=1.6n to=3.8n
 meas tran s_min min v(xc.s) from=1.6n to=3.8n
-meas tran po_min min v(xc.po) from=1.6n to=3.8n
-meas tran y_max max v(xc.y) from=1.6n to=3.8n
-meas tran vdd_now find v(vddc) at=2n
 let s_swing_mv = (s_max - s_min) * 1e3
-let cascode_vds_mv = (po_min - s_max) * 1e3
-let mirror_vds_mv = (vdd_now - po_min) * 1e3
-let y_swing_mv = y_max * 1e3
 echo s_swing_mv = $&s_swing_mv
-echo cascode_vds_mv = $&cascode_vds_mv
-echo mirror_vds_mv = $&mirror_vds_mv
-echo y_swing_mv = $&y_swing_mv
 
 * supply current over one 10 ns cycle at mid code and Tres = 40 ps
 alterparam code = 8
-alterparam tres = 40e-12
 reset
 tran 5p 10.3n
 meas tran qdd integ i(vddc) from=0.3n to=10.3n
