@@ -178,11 +178,9 @@ so and signoff/pending holds it.
        0.86 to 1.05 of mid.
      - Blocks ritc_improvement, dt_error, thd
      - One cascoded current steered by one switch pair into a node
-       coupled to RAMP, a geometric DT_TRIM law of about 7.2 % steps, and
-       71 fC per ns of Tres at mid code at typ, 2.5 times the first cut's,
-       so that the top code covers the dt that nulls H3. Q still falls
-       short of a line by 4 to 13 ps of Tres at 5 to 20 ps and carries a
-       fixed charge of 2.6 to 4.8 fC.
+       coupled to RAMP, a geometric DT_TRIM law of about 7.2 % steps. Q
+       still rounds off below about 20 ps of Tres and carries a fixed
+       charge of 2.1 to 2.6 fC.
      - cutoff_clock block bench (rows dt_trim_step, dt_trim_step_min,
        dt_trim_span_low, dt_trim_span_high, dt_symmetry, dt_offset)
    * - 16

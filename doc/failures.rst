@@ -332,22 +332,34 @@ DT_TRIM saturated at typical
    RITC on against off gained only 4.41 dB at typ in the CI run of commit
    e811ea4. The procedure asked for dt of 45.4 ps at full residue, and
    DT_TRIM 15, its top code, gave 24.6 ps. The TVC carried 28 fC per ns of
-   residue at mid code. Its output mirror now has 52 units instead of 21,
-   with the DT2 part, the steering switches, the cascode and the 216 fF on
-   Y scaled to match, which gives 71 fC/ns at typ (cutoff_clock bench,
-   schematic). The DT_TRIM rows hold at every corner, and the supply
-   current rose from 65 to 137 uA at typ.
+   residue at mid code.
 
-Charge rounded off near zero residue
-   Against a line through the origin, the charge falls short by 3.8, 5.7
-   and 6.0 ps of residue at 5, 10 and 20 ps at typ, and by up to 12.9 ps
-   at slow (cutoff_clock bench, schematic). When the two edges nearly
-   coincide, the first-edge NOR falls about 4 ps early and the second-edge
-   NAND about 7 ps late, so the charge at zero residue is too high. A
-   longer fixed delay flattened it without an offset but raised the fixed
-   charge to 10 fC, which lengthens every window, so it was not taken. An
-   NMOS steering pair lost 2.8 fC into the dump, and a shared tail on the
-   detectors doubled the shortfall at 20 ps.
+Larger TVC charge, tried and not taken into the stage
+   An output mirror of 52 units instead of 21, with the DT2 part, the
+   steering switches, the cascode and 216 fF on Y scaled to match, gave
+   71 fC/ns at typ, and every DT_TRIM row held at every corner
+   (cutoff_clock bench, schematic, commit 2888c90). Its supply current
+   rose from 65 to 137 uA. In the stage the procedure then picked DT_TRIM
+   8 at typ, with dt at full residue within 9.7 % of its target, but THD
+   at typ read -50.01 dB (H3 -50.11 dB) against -56.74 dB with RITC off,
+   so RITC overshot the third harmonic about threefold. The window drift
+   at typ rose from 0.064 % to 0.443 % in the conversion bench and to
+   0.675 % and 0.644 % in the thd and thd_off benches, although the stage
+   gain came to 4.32, 3.78 and 3.95 at typ, slow and fast (trim, thd,
+   thd_off and conversion benches, commit 59b91ca). Neither cause is found
+   yet, so the stage keeps the 21-unit mirror. The larger TVC's charge still fell short of a line through the
+   origin by 3.8, 5.7 and 6.0 ps of residue at 5, 10 and 20 ps at typ and
+   by up to 12.9 ps at slow. When the two edges nearly coincide, the
+   first-edge NOR falls about 4 ps early and the second-edge NAND about
+   7 ps late, so the charge at zero residue is too high. A longer fixed
+   delay flattened it without an offset but raised the fixed charge to
+   10 fC, an NMOS steering pair lost 2.8 fC into the dump, and a shared
+   tail on the detectors doubled the shortfall at 20 ps. Drawn with the
+   TVC beside its MIMs, the extracted cell carried 54, 44 and 60 fC/ns at
+   typ, slow and fast, with dt_trim_step 8.56, 8.47 and 9.28 % and
+   dt_symmetry 29, 53 and 18 ps, because its N edge came 11 ps after the
+   P edge at zero residue (the N mux input carries 12 fF to VSS against
+   7 fF on the P side).
 
 FIA and its replica
 -------------------
@@ -565,17 +577,6 @@ Cut-off clock's charge halved on the extracted netlist
    14.4 ps against 0.06 ps (cutoff_clock block bench). The TVC's nodes S
    and Y run long tracks to the far end of the row. A placement by signal
    flow is the fix, and is not drawn.
-
-Cut-off clock asymmetric on the extracted netlist
-   With the TVC beside its MIMs and stronger detectors and pulse gates, the
-   extracted cell carries 54, 44 and 60 fC/ns at typ, slow and fast against
-   about 71 on the schematic, but dt_symmetry is 29, 53 and 18 ps and
-   dt_trim_step 8.56, 8.47 and 9.28 % (cutoff_clock block bench on the
-   drawn cell). The N edge arrives 11 ps after the P edge at zero residue,
-   mostly from the N mux, whose input carries 12 fF to VSS against 7 fF on
-   the P side, and from the P and N devices sitting at different places in
-   the row. Mirroring the P and N mux and buffers about the row's centre
-   is the next fix.
 
 Replica late on the extracted netlist
    The extracted replica ends the first window 0.33 ns after CLK fall at
