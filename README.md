@@ -30,13 +30,11 @@ lines, once its plate has settled.
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of commit e811ea4:
-one `.ci/run` in a clean clone on 2026-12-20, which ended in SIGNOFF FAIL only
-because the RITC improvement was not yet in `signoff/pending`. The
+Every figure below comes from the schematic, in the CI run of commit 7506507:
+one `.ci/run` in a clean clone on 2026-12-21, which ended in SIGNOFF OPEN. The
 whole-stage decks run trapezoidal integration with steps of 20 ps at most
 (see "Thresholds and THD moved with the integration method" in
-`doc/failures.rst`), so THD, the thresholds and the RITC improvement differ
-from earlier runs with gear at 100 ps.
+`doc/failures.rst`).
 
 The trim codes are the procedure's at typical (VTC_TRIM 4, DT_TRIM 15), and
 mid codes at slow and fast, where the procedure stops. Rows that miss stand
@@ -46,34 +44,43 @@ in `signoff/pending` with their reasons.
 |---|---|---|---|---|
 | function_typical, conversion errors | 0 | 0 | | |
 | function, conversion errors | 0 | 0 | 0 | 4 |
-| stage gain (own row) | 3.6 to 4.4 | 4.33 | 3.59 | 3.92 |
-| cut-off before CLK fall (own row) | 0.5 ns or more | 1.37 ns | -0.08 ns | 2.27 ns |
-| window drift, conversion bench (own row) | 0.1 % | 0.064 % | 1.22 % | 0.013 % |
-| dt per code against the full-residue dt (own row) | 10 % | 11.4 % | 867 % | 203 % |
-| residue THD, RITC on (thd, thd_typical) | -55 dB | -59.90 dB | +1.79 dB | -63.58 dB |
-| residue THD, stretch | -60 dB | -59.90 dB | +1.79 dB | -63.58 dB |
-| residue THD, RITC off (stretch) | -55 dB | -55.49 dB | | |
-| RITC improvement | 6 dB or more | 4.41 dB | | |
-| window drift, thd bench (own row) | 0.1 % | 0.055 % | 2.06 % | 0.034 % |
-| thd_mismatch, worst of 20 samples | -52 dB | | -38.36 dB (7 of 20 samples at -52 dB or better) | |
+| stage gain (own row) | 3.6 to 4.4 | 4.33 | 3.69 | 3.92 |
+| cut-off before CLK fall (own row) | 0.5 ns or more | 1.67 ns | 0.27 ns | 2.56 ns |
+| window drift, conversion bench (own row) | 0.1 % | 0.049 % | 1.09 % | 0.016 % |
+| dt per code against the full-residue dt (own row) | 10 % | 13.4 % | 1175 % | 171 % |
+| residue THD, RITC on (thd, thd_typical) | -55 dB | -59.11 dB | +3.99 dB | -63.48 dB |
+| residue THD, stretch | -60 dB | -59.11 dB | +3.99 dB | -63.48 dB |
+| residue THD, RITC off (stretch) | -55 dB | -55.30 dB | | |
+| RITC improvement | 6 dB or more | 3.81 dB | | |
+| window drift, thd bench (own row) | 0.1 % | 0.060 % | 2.00 % | 0.039 % |
+| thd_mismatch, worst of 20 samples | -52 dB | | -40.54 dB (5 of 20 samples at -52 dB or better) | |
 | threshold_error, worst of 20 samples | 25 mV | | 68.4 mV over the 15 samples located, 5 not located | |
-| dt_error | 10 % | 45.7 % | stops | stops |
+| dt_error | 10 % | 12.45 % | stops | stops |
 | power, the logic's 0.096 mW from the flow's report included | 2 mW | 1.76 mW | | |
 | IREF loop phase margin | 60 degrees | 65.8 | 64.8 | 69.2 |
 | input-referred noise, estimate from .noise (stretch) | 300 uVrms | 172.7 | 167.4 | 194.8 |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 
-At typical, H2 and H3 are -72.7 and -60.5 dB with RITC on, and -82.3 and
--55.5 dB with RITC off. RITC takes only 5 dB off H3, because the procedure
-wants dt at full residue of 45.4 ps and DT_TRIM 15, the top code, gives
-24.6 ps. At slow the thresholds sit within about 40 mV of zero at mid trim
+At typical, H2 and H3 are -67.3 and -60.1 dB with RITC on, and -77.1 and
+-55.4 dB with RITC off. The procedure picks DT_TRIM 15, the top code,
+and RITC takes 4.7 dB off H3 but adds 9.8 dB of H2.
+A TVC with 2.5 times the charge per ps of residue let the procedure pick a
+mid code, but in the stage RITC then overshot H3 about threefold and the
+window drifted, so it is not in the stage ("Larger TVC charge, tried and not
+taken into the stage" in `doc/failures.rst`). The dummy unit that starts the
+integration now fires 91 to 246 ps after the CDAC's drive settles, against
+about 0.55 ns more before, so the cut-off at slow moved from 0.08 ns after
+CLK fall to 0.27 ns before it, and the stage gain at slow rose from 3.59 to
+3.69. At slow the thresholds sit within about 40 mV of zero at mid trim
 codes, so the 80 mVpp sine crosses into codes +1 and -1 and the record's THD
 and drift are meaningless there. In five of the twenty threshold samples an
 arbiter decided against its edge times at a level 50 mV or more from any
 threshold, so those samples give no figure. The block rows (FIA, replica,
 cut-off clock, residue generator, CDAC, logic delays) were met at every
 corner, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against
-0.96 to 1.04. The model and the datasheet are not built yet.
+0.96 to 1.04. A second VTC pair tracked within the row in its block bench but was too slow
+for the stage ("VTC pair, second try"). The model and the datasheet are not
+built yet.
 
 ## Drawn core
 
@@ -84,7 +91,7 @@ split in two halves placed mirror-wise with dummies at both ends, and its
 2 pF reservoir is two MIMs of 25.8 um. Each cell has its own configuration of
 kind analog (`signoff/fia.toml`, `signoff/fia_replica.toml`,
 `signoff/cutoff_clock.toml`) with one row on the block alone. The areas and
-every figure below come from the CI run of commit e811ea4, the extracted ones
+every figure below come from the CI run of commit 7506507, the extracted ones
 from the drawn blocks' configurations and the schematic ones from the stage's.
 The wiring capacitance was read at commit 1716e94.
 
@@ -204,7 +211,10 @@ with steps of 20 ps at most, which needs about a fifth fewer Newton
 iterations than gear at the default step limit and comes nearer a 5 ps run.
 
 The THD benches run two decks of 34 conversions side by side (two warm-ups
-each, then 32 samples), about 40 CPU-minutes a corner. The step bench runs
+each, then 32 samples), about 40 CPU-minutes a corner. With steps of 10 ps at
+most, THD at typical read -58.65 dB against -59.90 dB at 20 ps (H2 -67.3
+against -72.7 dB, commit 6aae714), so a THD figure carries about 1.3 dB of
+step error. The residue generator's bench runs 5 ps steps. The step bench runs
 one warm-up and stops after its last hold, the threshold bench two warm-ups
 and six levels, the trim bench its three batches side by side, and the
 crossed-unit fault only the six-conversion codes bench. CI runs the drawn
@@ -212,8 +222,8 @@ blocks' configurations beside the stage's, each into its own log, and every
 configuration has a patience of 2, since time-outs are counted on the wall
 clock.
 
-In the CI run of commit e811ea4 on 8 cores, the stage's spec check took
-4865 s, the planted faults 243 s, and the whole `.ci/run` 87 minutes with
-623 CPU-minutes. That is within the hard limit of 120 on 8 cores, but past
-the plan's 60, and a machine with 2 cores would need about five hours
-(pending row ci_time).
+In the CI run of commit 7506507 on 8 cores, the stage's spec check took
+5186 s, the planted faults 234 s, and the whole `.ci/run` 92 minutes
+(5502 s).
+That is within the hard limit of 120 on 8 cores, but past the plan's 60, and
+a machine with 2 cores would need about five hours (pending row ci_time).
