@@ -332,7 +332,10 @@ DT_TRIM saturated at typical
    RITC on against off gained only 4.41 dB at typ in the CI run of commit
    e811ea4. The procedure asked for dt of 45.4 ps at full residue, and
    DT_TRIM 15, its top code, gave 24.6 ps. The TVC carried 28 fC per ns of
-   residue at mid code.
+   residue at mid code. In the CI run of commit 7506507 the procedure still
+   picks DT_TRIM 15, but the bench's own target is 22.1 ps against 24.8 ps
+   there, so the procedure's RITC term and the bench's windows disagree on
+   how much dt is needed. This is not resolved.
 
 Larger TVC charge, tried and not taken into the stage
    An output mirror of 52 units instead of 21, with the DT2 part, the
@@ -347,9 +350,9 @@ Larger TVC charge, tried and not taken into the stage
    0.675 % and 0.644 % in the thd and thd_off benches, although the stage
    gain came to 4.32, 3.78 and 3.95 at typ, slow and fast (trim, thd,
    thd_off and conversion benches, commit 59b91ca). Neither cause is found
-   yet, so the stage keeps the 21-unit mirror. The larger TVC's charge still fell short of a line through the
-   origin by 3.8, 5.7 and 6.0 ps of residue at 5, 10 and 20 ps at typ and
-   by up to 12.9 ps at slow. When the two edges nearly coincide, the
+   yet, so the stage keeps the 21-unit mirror. The larger TVC's charge
+   still fell short of a line through the origin by 3.8, 5.7 and 6.0 ps
+   of residue at 5, 10 and 20 ps at typ and by up to 12.9 ps at slow. When the two edges nearly coincide, the
    first-edge NOR falls about 4 ps early and the second-edge NAND about
    7 ps late, so the charge at zero residue is too high. A longer fixed
    delay flattened it without an offset but raised the fixed charge to
@@ -520,8 +523,9 @@ Lighter FIA deck, tried and not taken
    0.15 % of the full deck in a third of the time. On the extracted FIA the
    sparse solver klu read the gain 5 % low (3.51 against 3.69 at typ), and
    without klu at 5 ps steps it read 3.685, 3.255 and 3.511 at typ, slow
-   and fast against 3.69, 3.31 and 3.54 from the full deck, in 470 s
-   against 1460 s at typ. The slow corner is 1.7 % off, so the drawn FIA's
+   and fast against 3.69, 3.31 and 3.54 from the full deck (CI run of
+   commit e811ea4), in 470 s against 1460 s at typ. These were one-off
+   decks on the extraction of the same layout. The slow corner is 1.7 % off, so the drawn FIA's
    configuration keeps the full deck. Why klu disagrees on the extracted
    netlist alone is not known.
 

@@ -41,8 +41,8 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={m}
 .control
 set num_threads=1
 
-* Tu and Td at zero input. Steps are held to 5 ps, because at 10 ps the time residue moved
-* by up to 1.2 ps at typ.
+* Tu and Td at zero input. Steps are held to 5 ps, because at 10 ps tres_error rose from
+* 0.67 to 1.01 ps at typ.
 alterparam vin=0
 reset
 tran 5p 3n

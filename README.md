@@ -78,8 +78,9 @@ arbiter decided against its edge times at a level 50 mV or more from any
 threshold, so those samples give no figure. The block rows (FIA, replica,
 cut-off clock, residue generator, CDAC, logic delays) were met at every
 corner, but kvtc_tu reads 1.10, 1.33 and 0.92 at typ, slow and fast against
-0.96 to 1.04. A second VTC pair tracked within the row in its block bench but was too slow
-for the stage ("VTC pair, second try"). The model and the datasheet are not
+0.96 to 1.04. A second VTC pair tracked within the row in its block bench
+but was too slow for the stage ("VTC pair, second try" in
+`doc/failures.rst`). The model and the datasheet are not
 built yet.
 
 ## Drawn core
