@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record method-record layout pictures
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record method-record layout pictures crossings
 
 all: netlist rtl venv stdcell layout
 
@@ -93,6 +93,19 @@ trim: all
 	rm -rf build/trim && mkdir -p build/trim
 	TRIM_WRITE=$(abspath build/trim) signoff sim signoff/gelresiduestage.toml trim --out build/trim_runs; \
 	  status=$$?; python3 -m gelres.trimtable build/trim && exit $$status
+
+# each block's shortest bench, the front end's thresholds and the code centres at the
+# crossings of benches/crossings.toml, which CI does not run (about seven hours of one thread)
+CROSS_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+CROSS_BENCHES := vtc residue_gen cutoff_clock cdac_half phase_gen conversion_control logic_delay \
+  bias_loop fia_replica fia threshold crossing
+
+crossings: all
+	@mkdir -p build/records
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
+	  -j $$(nproc) --out build/crossings > build/records/crossings.log 2>&1; \
+	  status=$$?; python3 -m gelres.crossings build/records/crossings.md benches/crossings.toml \
+	  build/crossings build/records/crossings.log && exit $$status
 
 # bridge delays of the conversion control at every corner, rewrites spice/logic_delay.spice
 logic-delay: venv

@@ -2,7 +2,8 @@
 
 A centre lies 50 mV from the thresholds on either side, so it takes the
 wrong code exactly when one of them has moved out of the flash's redundancy.
-The stage runs with the committed trim codes of its corner's process.
+The stage runs with the committed trim codes of its corner's process, so a
+crossing at ss takes the slow corner's codes whatever its supply.
 """
 
 import os
@@ -16,6 +17,9 @@ from .waveform import BenchDataError
 # in alternating sign, as the conversion bench
 LEVELS = (0.1, -0.2, 0.3, -0.1, 0.2, -0.3, 0.0)
 LEVEL_TOLERANCE = 2e-3
+
+# trim/codes.csv names each process by its locked corner
+PROCESS_CORNER = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
 def judged_levels(records, levels=LEVELS):
@@ -40,8 +44,10 @@ def report(records, levels=LEVELS):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vtc_code, dt_code = committed_codes(corner)
+    process = os.environ["SIGNOFF_PROCESS"]
+    if process not in PROCESS_CORNER:
+        raise BenchDataError(f"no committed trim codes for process {process!r}")
+    vtc_code, dt_code = committed_codes(PROCESS_CORNER[process])
     print(f"vtc_trim = {vtc_code}")
     print(f"dt_trim = {dt_code}")
     records, = run_batches(folder, ["crossing"], [(LEVELS, vtc_code, dt_code, True)],

@@ -1,0 +1,51 @@
+import pytest
+
+from gelres import crossings
+from gelres.waveform import BenchDataError
+
+
+def write_run(folder, text, log="run.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+
+
+def test_rows_give_each_bench_its_figures():
+    rows, corners = crossings.read_config("benches/crossings.toml")
+    figures = crossings.bench_figures(rows)
+    assert "tres_error_ps_max" in figures["residue_gen"]
+    assert figures["crossing"] == ["errors"]
+    assert "slow_high_cold" in corners and "slow" not in corners
+
+
+def test_run_figures_and_thresholds(tmp_path):
+    write_run(tmp_path, "kvtc_tu_ratio = 1.0213\nnoise line = here\n")
+    write_run(tmp_path, "threshold -250 mV found at -236.40 mV from 6 levels\nerror_mv = 13.60\n", "post.log")
+    values = crossings.read_run(tmp_path)
+    assert values["kvtc_tu_ratio"] == pytest.approx(1.0213)
+    assert values["threshold -250 mV"] == pytest.approx(-236.4)
+    assert values["error_mv"] == pytest.approx(13.6)
+
+
+def test_garbled_or_missing_figure_is_failed(tmp_path):
+    write_run(tmp_path / "a", "errors = nan(garbled\n")
+    table, complete = crossings.bench_table("crossing", ["errors"], [("a", crossings.read_run(tmp_path / "a")),
+                                                                     ("b", {"errors": 0.0})])
+    assert not complete
+    assert "| a | failed |" in table and "| b | 0 |" in table
+
+
+def test_run_without_log_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(BenchDataError):
+        crossings.read_run(tmp_path / "empty")
+
+
+def test_record_marks_a_corner_that_did_not_run(tmp_path):
+    write_run(tmp_path / "out" / "spec" / "crossing" / "slow_high_cold", "errors = 2\n", "command.log")
+    (tmp_path / "signoff.log").write_text("row function_crossed, missed\n")
+    out = tmp_path / "record.md"
+    assert not crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "out"), str(tmp_path / "signoff.log"))
+    text = out.read_text()
+    assert "| slow_high_cold | 2 |" in text
+    assert "| typ_low_cold | failed |" in text
+    assert "row function_crossed, missed" in text
