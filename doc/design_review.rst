@@ -6,7 +6,7 @@ and who worked concrete cases through it by calculation. A second reading of
 the plan added the cases R2-1 to R2-4. After the first landing, its netlists,
 benches and waveforms were read again and single blocks rerun (cases 12 to
 28), the second plan was read against those records (cases 29 to 33), and
-the harmonics of the landed THD runs were taken apart (cases 34 and 35).
+the harmonics of the landed THD runs were taken apart (cases 34 and 35), and reruns of the landed stage at commit 8d98165 added the cases R3-1 and R3-2.
 Each row gives the failing case, how much it costs, what we changed, and the
 bench or test that now covers it. Where a case is still open, the row says
 so and signoff/pending holds it.
@@ -341,3 +341,11 @@ so and signoff/pending holds it.
      - Costs SNDR margin
      - The thd post prints the largest bin that is no harmonic.
      - thd bench
+   * - R3-2
+     - Documents blamed the extracted FIA's miss on GN and GP, promised
+       start-up after two conversions from power-up, and gave no pin
+       levels.
+     - Misleads users
+     - Reset-gate charge sharing named, start-up stated from a settled
+       point, pin table.
+     - README, signoff/pending

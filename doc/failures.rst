@@ -195,7 +195,12 @@ Noise bench operating point
 Start-up
    The first conversion after start-up gave 234 mV for +375 mV where later
    ones give 291 mV, because the bias lines settle over the first
-   conversions. Benches now start with two warm-up conversions.
+   conversions. Benches now start with two warm-up conversions. This holds
+   from a settled operating point only, which is where every bench starts.
+   After a power-up the bias lines charge from IBIAS and need longer, and a
+   power-up with every supply, reference and IBIAS ramped in a few
+   nanoseconds was seen to give wrong conversions after the first two. The
+   time to the first valid conversion after power-up is not measured.
 
 Cut-off clock dt too small and flat
    dt at Tres = 40 ps is 10.7 ps against about 20 ps, and DT_TRIM moves it
@@ -568,11 +573,15 @@ FIA gain lost on the extracted netlist
    The extracted FIA gave 3.13, 2.39 and 3.18 at typ, slow and fast (fia
    block bench). Without any wiring capacitance it gave 5.78 against 5.54
    on the schematic. Removing only the capacitance of the cascode gate
-   lines GN and GP raised the gain from 4.23 to 6.23 in a two-case deck,
-   so the wiring loads the gate drivers and the cascodes turn on late.
+   lines GN and GP raised the gain from 4.23 to 6.23 in a two-case deck.
    Gate drivers placed beside the cascodes, with each gate line between
-   supply tracks, give 3.47, 2.95 and 3.38. A stronger GN and GP turn-on is
-   the remaining fix. INN couples 7.6 fF to the reservoir's top against
+   supply tracks, give 3.47, 2.95 and 3.38. On the extracted FIA the
+   boosted reset gate also falls well short of the schematic's, because
+   the wiring shares the boost capacitor's charge, so the output reset
+   leaves most of the last residue. The fia bench converts each residue
+   twice and reads the second, so its extracted gain includes what the
+   reset leaves, and the GN and GP wiring is not known to be the whole
+   cause. INN couples 7.6 fF to the reservoir's top against
    4.3 fF for INP, which gives the extracted FIA 1 to 3 mV of offset.
 
 Cut-off clock's charge halved on the extracted netlist

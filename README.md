@@ -28,6 +28,26 @@ to RAMP before START, which lengthens the window by dt. START follows a
 dummy CDAC unit, driven through the same standard cells as the real unit
 lines, once its plate has settled.
 
+## Pins
+
+The benches drive the pins at these levels. The code step and the full scale
+follow VREFP - VREFN, so references that span the full scale (0.8 V apart)
+would double the code step.
+
+| Pin | Direction | Level |
+|---|---|---|
+| VINP, VINN | in | 0.8 Vpp differential full scale about VCM |
+| VREFP, VREFN | in | 0.8 V and 0.4 V |
+| VCM | in | 0.6 V |
+| IBIAS | in | 20 uA into the pin |
+| VDDA, VDDD, VSS | supply | 1.14 to 1.26 V on VDDA and VDDD |
+| CLK | in | 100 MHz, 50 % duty, rising edge samples |
+| RST_N | in | Logic reset, active low |
+| RITC_EN | in | High turns RITC on |
+| VTC_TRIM[3:0], DT_TRIM[3:0] | in | Trim codes of the process, from `trim/codes.csv` |
+| D0 to D2 | out | Code -3 to +3 in two's complement, registered at CLK fall |
+| VOUTP, VOUTN | out | Residue, sampled by the next stage at CLK fall |
+
 ## Results
 
 Every figure below comes from the schematic, in the CI run of commit 7506507:
@@ -103,8 +123,15 @@ The wiring capacitance was read at commit 1716e94.
 | fia_replica | 0 | match | 48308 | 1785 | replica_startup, typ / slow / fast | 0.81 / -0.33 / 1.82 ns | 2.12 / 0.79 / 2.73 ns |
 
 The rows miss on extraction (see the layout notes in `doc/failures.rst`), so
-the stage's own configuration still simulates the three schematics and no
-whole-stage figure comes from an extracted core yet. The cells are drawn in
+the stage's own configuration still simulates the three schematics. On the
+extracted FIA the boosted reset gate falls well short of the schematic's,
+because the wiring shares the boost capacitor's charge, so the output reset
+does not bring the outputs back to VCM and each conversion carries most of
+the last residue. The stage on the extracted FIA therefore fails the THD row,
+and no whole-stage figure comes from an extracted core. The fia bench reads
+the second of two conversions of each residue, so its extracted gain includes
+what the reset leaves, and the wiring of the cascode gate lines GN and GP is
+not known to be the whole cause of the low figures. The cells are drawn in
 plain rows and are far larger than the core's budget. The planted layout
 fault crosses one half of the FIA's input pair and is caught by LVS.
 
