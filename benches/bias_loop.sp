@@ -5,8 +5,9 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
+vcm vcm 0 0.6
 ibias vdda ibias 20u
-x1 vrefp vrefn ibias vss vss vss vdda loopa loopb vbn vbp vbnv vdda vss bias
+x1 vrefp vrefn vcm ibias vss vss vss vdda loopa loopb vbn vbp vbnv vdda vss bias
 
 * unit consumers as the loads on each line
 xun vdda vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=8

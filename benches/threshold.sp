@@ -25,7 +25,7 @@ vinn srcn 0 pwl(
 
 * front end: bias, phases, sampler, CDAC halves without drive, VTCs and flash
 * CDRDY stays low, since nothing drives the CDAC here, so START never comes
-xbias VREFP VREFN IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA 0 bias
+xbias VREFP VREFN VCM IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA 0 bias
 xphase CLK decided 0 topsw track vcma vcmb vtcen crst done rstout start resv VDDD 0 phase_gen
 xbootp VINP gatep track VDDA 0 bootstrap
 xbootn VINN gaten track VDDA 0 bootstrap

@@ -8,7 +8,7 @@
 + D0 D1 D2 VDDA VDDD VSS
 
 * bias and reference current
-xbias VREFP VREFN IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA VSS bias
+xbias VREFP VREFN VCM IBIAS VTC_TRIM0 VTC_TRIM1 VTC_TRIM2 VTC_TRIM3 loop loop vbn vbp vbnv VDDA VSS bias
 
 * phases
 xphase CLK decided cdrdy topsw track vcma vcmb vtcen crst done rstout start resv VDDD VSS phase_gen

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=VREFP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=VREFN}
+C {ipin.sym} -400 60 0 0 {name=p15 lab=VCM}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=IBIAS}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=TRIM0}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=TRIM1}
@@ -92,24 +93,24 @@ C {lab_pin.sym} 2060 360 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} 2100 330 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 2100 360 0 1 {name=l48 lab=VDDA}
 T {unit diode} 2040 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 360 0 0 {name=MN3 l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 360 0 0 {name=MN3 l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=l49 lab=VBNV}
 C {lab_pin.sym} 2580 360 0 0 {name=l50 lab=VBNV}
 C {lab_pin.sym} 2620 390 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2620 360 0 1 {name=l52 lab=VSS}
-T {five units, so the DAC step is 1 uA} 2560 420 0 0 0.2 0.2 {}
+T {three units, as each VTC's MN3, so a VTC's MN3 and MN2 add up to the DAC's current} 2560 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3120 360 0 0 {name=MP3 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 390 0 1 {name=l53 lab=VBNV}
 C {lab_pin.sym} 3100 360 0 0 {name=l54 lab=LOOPB}
 C {lab_pin.sym} 3140 330 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 3140 360 0 1 {name=l56 lab=VDDA}
 T {base, 4 units} 3080 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 360 0 0 {name=MP4 l=1u w=0.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 360 0 0 {name=MP4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 390 0 1 {name=l57 lab=VBNV}
 C {lab_pin.sym} 3620 360 0 0 {name=l58 lab=LOOPB}
 C {lab_pin.sym} 3660 330 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 3660 360 0 1 {name=l60 lab=VDDA}
-T {base remainder} 3600 420 0 0 0.2 0.2 {}
+T {base remainder, sets Kvtc at typical} 3600 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MD0 l=1u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l61 lab=DAC0}
 C {lab_pin.sym} -20 720 0 0 {name=l62 lab=LOOPB}
@@ -170,3 +171,13 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CDV model=cap_cmim w=25.8u l=25.8
 C {lab_pin.sym} 1040 1170 0 1 {name=l97 lab=VBNV}
 C {lab_pin.sym} 1040 1230 0 1 {name=l98 lab=VSS}
 T {1 pF, VBNV jumped 35 mV when the VTCs started} 1000 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1200 0 0 {name=MR1 l=0.13u w=7.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l99 lab=VBNV}
+C {lab_pin.sym} 1540 1200 0 0 {name=l100 lab=VCM}
+C {lab_pin.sym} 1580 1230 0 1 {name=l101 lab=RS}
+C {lab_pin.sym} 1580 1200 0 1 {name=l102 lab=VSS}
+T {replica of a VTC's MN2 and R1 at VCM, takes its current out of the DAC's. W and 1/R are 8 % over the VTC's, so the ramp current falls a little where MN2 carries more, hot and at ff} 1520 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=RR1 w=0.5e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 1170 0 1 {name=l103 lab=RS}
+C {lab_pin.sym} 2080 1230 0 1 {name=l104 lab=VSS}
+T {drain on VBNV, which sits up to 0.2 V below a VTC's Y during the ramp (most at ff)} 2040 1260 0 0 0.2 0.2 {}

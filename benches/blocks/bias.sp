@@ -6,11 +6,12 @@ vss vss 0 0
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
 vrefn1 vrefn1 0 0.4
+vcm vcm 0 0.6
 ibias vdda ibias 20u
 
 * the level above joins the loop
 vloop loopa loopb 0
-x1 vrefp vrefn1 ibias vss vss vss vdda loopa loopb vbn vbp vbnv vdda vss bias
+x1 vrefp vrefn1 vcm ibias vss vss vss vdda loopa loopb vbn vbp vbnv vdda vss bias
 
 * unit consumers at 0.6 V
 vun un 0 0.6
@@ -23,82 +24,82 @@ xuv uv vbnv 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 * one copy per VTC trim code
 ib0 vdda ibias0 20u
 vl0 la0 lb0 0
-xt0 vrefp vrefn ibias0 vss vss vss vss la0 lb0 tn0 tp0 tv0 vdda vss bias
+xt0 vrefp vrefn vcm ibias0 vss vss vss vss la0 lb0 tn0 tp0 tv0 vdda vss bias
 vc0 c0 0 0.6
 xc0 c0 tv0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib1 vdda ibias1 20u
 vl1 la1 lb1 0
-xt1 vrefp vrefn ibias1 vdda vss vss vss la1 lb1 tn1 tp1 tv1 vdda vss bias
+xt1 vrefp vrefn vcm ibias1 vdda vss vss vss la1 lb1 tn1 tp1 tv1 vdda vss bias
 vc1 c1 0 0.6
 xc1 c1 tv1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib2 vdda ibias2 20u
 vl2 la2 lb2 0
-xt2 vrefp vrefn ibias2 vss vdda vss vss la2 lb2 tn2 tp2 tv2 vdda vss bias
+xt2 vrefp vrefn vcm ibias2 vss vdda vss vss la2 lb2 tn2 tp2 tv2 vdda vss bias
 vc2 c2 0 0.6
 xc2 c2 tv2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib3 vdda ibias3 20u
 vl3 la3 lb3 0
-xt3 vrefp vrefn ibias3 vdda vdda vss vss la3 lb3 tn3 tp3 tv3 vdda vss bias
+xt3 vrefp vrefn vcm ibias3 vdda vdda vss vss la3 lb3 tn3 tp3 tv3 vdda vss bias
 vc3 c3 0 0.6
 xc3 c3 tv3 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib4 vdda ibias4 20u
 vl4 la4 lb4 0
-xt4 vrefp vrefn ibias4 vss vss vdda vss la4 lb4 tn4 tp4 tv4 vdda vss bias
+xt4 vrefp vrefn vcm ibias4 vss vss vdda vss la4 lb4 tn4 tp4 tv4 vdda vss bias
 vc4 c4 0 0.6
 xc4 c4 tv4 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib5 vdda ibias5 20u
 vl5 la5 lb5 0
-xt5 vrefp vrefn ibias5 vdda vss vdda vss la5 lb5 tn5 tp5 tv5 vdda vss bias
+xt5 vrefp vrefn vcm ibias5 vdda vss vdda vss la5 lb5 tn5 tp5 tv5 vdda vss bias
 vc5 c5 0 0.6
 xc5 c5 tv5 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib6 vdda ibias6 20u
 vl6 la6 lb6 0
-xt6 vrefp vrefn ibias6 vss vdda vdda vss la6 lb6 tn6 tp6 tv6 vdda vss bias
+xt6 vrefp vrefn vcm ibias6 vss vdda vdda vss la6 lb6 tn6 tp6 tv6 vdda vss bias
 vc6 c6 0 0.6
 xc6 c6 tv6 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib7 vdda ibias7 20u
 vl7 la7 lb7 0
-xt7 vrefp vrefn ibias7 vdda vdda vdda vss la7 lb7 tn7 tp7 tv7 vdda vss bias
+xt7 vrefp vrefn vcm ibias7 vdda vdda vdda vss la7 lb7 tn7 tp7 tv7 vdda vss bias
 vc7 c7 0 0.6
 xc7 c7 tv7 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib8 vdda ibias8 20u
 vl8 la8 lb8 0
-xt8 vrefp vrefn ibias8 vss vss vss vdda la8 lb8 tn8 tp8 tv8 vdda vss bias
+xt8 vrefp vrefn vcm ibias8 vss vss vss vdda la8 lb8 tn8 tp8 tv8 vdda vss bias
 vc8 c8 0 0.6
 xc8 c8 tv8 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib9 vdda ibias9 20u
 vl9 la9 lb9 0
-xt9 vrefp vrefn ibias9 vdda vss vss vdda la9 lb9 tn9 tp9 tv9 vdda vss bias
+xt9 vrefp vrefn vcm ibias9 vdda vss vss vdda la9 lb9 tn9 tp9 tv9 vdda vss bias
 vc9 c9 0 0.6
 xc9 c9 tv9 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib10 vdda ibias10 20u
 vl10 la10 lb10 0
-xt10 vrefp vrefn ibias10 vss vdda vss vdda la10 lb10 tn10 tp10 tv10 vdda vss bias
+xt10 vrefp vrefn vcm ibias10 vss vdda vss vdda la10 lb10 tn10 tp10 tv10 vdda vss bias
 vc10 c10 0 0.6
 xc10 c10 tv10 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib11 vdda ibias11 20u
 vl11 la11 lb11 0
-xt11 vrefp vrefn ibias11 vdda vdda vss vdda la11 lb11 tn11 tp11 tv11 vdda vss bias
+xt11 vrefp vrefn vcm ibias11 vdda vdda vss vdda la11 lb11 tn11 tp11 tv11 vdda vss bias
 vc11 c11 0 0.6
 xc11 c11 tv11 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib12 vdda ibias12 20u
 vl12 la12 lb12 0
-xt12 vrefp vrefn ibias12 vss vss vdda vdda la12 lb12 tn12 tp12 tv12 vdda vss bias
+xt12 vrefp vrefn vcm ibias12 vss vss vdda vdda la12 lb12 tn12 tp12 tv12 vdda vss bias
 vc12 c12 0 0.6
 xc12 c12 tv12 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib13 vdda ibias13 20u
 vl13 la13 lb13 0
-xt13 vrefp vrefn ibias13 vdda vss vdda vdda la13 lb13 tn13 tp13 tv13 vdda vss bias
+xt13 vrefp vrefn vcm ibias13 vdda vss vdda vdda la13 lb13 tn13 tp13 tv13 vdda vss bias
 vc13 c13 0 0.6
 xc13 c13 tv13 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib14 vdda ibias14 20u
 vl14 la14 lb14 0
-xt14 vrefp vrefn ibias14 vss vdda vdda vdda la14 lb14 tn14 tp14 tv14 vdda vss bias
+xt14 vrefp vrefn vcm ibias14 vss vdda vdda vdda la14 lb14 tn14 tp14 tv14 vdda vss bias
 vc14 c14 0 0.6
 xc14 c14 tv14 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ib15 vdda ibias15 20u
 vl15 la15 lb15 0
-xt15 vrefp vrefn ibias15 vdda vdda vdda vdda la15 lb15 tn15 tp15 tv15 vdda vss bias
+xt15 vrefp vrefn vcm ibias15 vdda vdda vdda vdda la15 lb15 tn15 tp15 tv15 vdda vss bias
 vc15 c15 0 0.6
 xc15 c15 tv15 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 

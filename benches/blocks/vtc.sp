@@ -5,6 +5,7 @@ vdda vdda 0 {vdd}
 vdd vddd 0 {vddd}
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
+vcm cm 0 {vcm}
 vtrim3 trim3 0 {vddd}
 
 * enable from 0.3 ns to 2.5 ns, 50 ps source edges through a bench inverter pair
@@ -18,7 +19,7 @@ xe2 srcb en vddd 0 benchinv m=22
 .param a=0.85 vcm=0.6
 * stage input -400 mV
 ibias0 vdda ib0 20u
-xbias0 vrefp vrefn ib0 0 0 0 trim3 loop0 loop0 vbn0 vbp0 vbnv0 vdda 0 bias
+xbias0 vrefp vrefn cm ib0 0 0 0 trim3 loop0 loop0 vbn0 vbp0 vbnv0 vdda 0 bias
 ctn0 tn0 0 540f
 rtn0 tn0 stn0 1g
 vtn0 stn0 0 {vcm + 1 * a * -400m / 2}
@@ -32,7 +33,7 @@ xheadtin0 tin0 tinh0 vbn0 vbp0 vddd 0 half_delay
 .ic v(tn0)={vcm + a * -400m / 2} v(tp0)={vcm - a * -400m / 2}
 * stage input -300 mV
 ibias1 vdda ib1 20u
-xbias1 vrefp vrefn ib1 0 0 0 trim3 loop1 loop1 vbn1 vbp1 vbnv1 vdda 0 bias
+xbias1 vrefp vrefn cm ib1 0 0 0 trim3 loop1 loop1 vbn1 vbp1 vbnv1 vdda 0 bias
 ctn1 tn1 0 540f
 rtn1 tn1 stn1 1g
 vtn1 stn1 0 {vcm + 1 * a * -300m / 2}
@@ -46,7 +47,7 @@ xheadtin1 tin1 tinh1 vbn1 vbp1 vddd 0 half_delay
 .ic v(tn1)={vcm + a * -300m / 2} v(tp1)={vcm - a * -300m / 2}
 * stage input -250 mV
 ibias2 vdda ib2 20u
-xbias2 vrefp vrefn ib2 0 0 0 trim3 loop2 loop2 vbn2 vbp2 vbnv2 vdda 0 bias
+xbias2 vrefp vrefn cm ib2 0 0 0 trim3 loop2 loop2 vbn2 vbp2 vbnv2 vdda 0 bias
 ctn2 tn2 0 540f
 rtn2 tn2 stn2 1g
 vtn2 stn2 0 {vcm + 1 * a * -250m / 2}
@@ -60,7 +61,7 @@ xheadtin2 tin2 tinh2 vbn2 vbp2 vddd 0 half_delay
 .ic v(tn2)={vcm + a * -250m / 2} v(tp2)={vcm - a * -250m / 2}
 * stage input -150 mV
 ibias3 vdda ib3 20u
-xbias3 vrefp vrefn ib3 0 0 0 trim3 loop3 loop3 vbn3 vbp3 vbnv3 vdda 0 bias
+xbias3 vrefp vrefn cm ib3 0 0 0 trim3 loop3 loop3 vbn3 vbp3 vbnv3 vdda 0 bias
 ctn3 tn3 0 540f
 rtn3 tn3 stn3 1g
 vtn3 stn3 0 {vcm + 1 * a * -150m / 2}
@@ -74,7 +75,7 @@ xheadtin3 tin3 tinh3 vbn3 vbp3 vddd 0 half_delay
 .ic v(tn3)={vcm + a * -150m / 2} v(tp3)={vcm - a * -150m / 2}
 * stage input -50 mV
 ibias4 vdda ib4 20u
-xbias4 vrefp vrefn ib4 0 0 0 trim3 loop4 loop4 vbn4 vbp4 vbnv4 vdda 0 bias
+xbias4 vrefp vrefn cm ib4 0 0 0 trim3 loop4 loop4 vbn4 vbp4 vbnv4 vdda 0 bias
 ctn4 tn4 0 540f
 rtn4 tn4 stn4 1g
 vtn4 stn4 0 {vcm + 1 * a * -50m / 2}
@@ -88,7 +89,7 @@ xheadtin4 tin4 tinh4 vbn4 vbp4 vddd 0 half_delay
 .ic v(tn4)={vcm + a * -50m / 2} v(tp4)={vcm - a * -50m / 2}
 * stage input 0 mV
 ibias5 vdda ib5 20u
-xbias5 vrefp vrefn ib5 0 0 0 trim3 loop5 loop5 vbn5 vbp5 vbnv5 vdda 0 bias
+xbias5 vrefp vrefn cm ib5 0 0 0 trim3 loop5 loop5 vbn5 vbp5 vbnv5 vdda 0 bias
 ctn5 tn5 0 540f
 rtn5 tn5 stn5 1g
 vtn5 stn5 0 {vcm + 1 * a * 0m / 2}
@@ -102,7 +103,7 @@ xheadtin5 tin5 tinh5 vbn5 vbp5 vddd 0 half_delay
 .ic v(tn5)={vcm + a * 0m / 2} v(tp5)={vcm - a * 0m / 2}
 * stage input 50 mV
 ibias6 vdda ib6 20u
-xbias6 vrefp vrefn ib6 0 0 0 trim3 loop6 loop6 vbn6 vbp6 vbnv6 vdda 0 bias
+xbias6 vrefp vrefn cm ib6 0 0 0 trim3 loop6 loop6 vbn6 vbp6 vbnv6 vdda 0 bias
 ctn6 tn6 0 540f
 rtn6 tn6 stn6 1g
 vtn6 stn6 0 {vcm + 1 * a * 50m / 2}
@@ -116,7 +117,7 @@ xheadtin6 tin6 tinh6 vbn6 vbp6 vddd 0 half_delay
 .ic v(tn6)={vcm + a * 50m / 2} v(tp6)={vcm - a * 50m / 2}
 * stage input 150 mV
 ibias7 vdda ib7 20u
-xbias7 vrefp vrefn ib7 0 0 0 trim3 loop7 loop7 vbn7 vbp7 vbnv7 vdda 0 bias
+xbias7 vrefp vrefn cm ib7 0 0 0 trim3 loop7 loop7 vbn7 vbp7 vbnv7 vdda 0 bias
 ctn7 tn7 0 540f
 rtn7 tn7 stn7 1g
 vtn7 stn7 0 {vcm + 1 * a * 150m / 2}
@@ -130,7 +131,7 @@ xheadtin7 tin7 tinh7 vbn7 vbp7 vddd 0 half_delay
 .ic v(tn7)={vcm + a * 150m / 2} v(tp7)={vcm - a * 150m / 2}
 * stage input 250 mV
 ibias8 vdda ib8 20u
-xbias8 vrefp vrefn ib8 0 0 0 trim3 loop8 loop8 vbn8 vbp8 vbnv8 vdda 0 bias
+xbias8 vrefp vrefn cm ib8 0 0 0 trim3 loop8 loop8 vbn8 vbp8 vbnv8 vdda 0 bias
 ctn8 tn8 0 540f
 rtn8 tn8 stn8 1g
 vtn8 stn8 0 {vcm + 1 * a * 250m / 2}
@@ -144,7 +145,7 @@ xheadtin8 tin8 tinh8 vbn8 vbp8 vddd 0 half_delay
 .ic v(tn8)={vcm + a * 250m / 2} v(tp8)={vcm - a * 250m / 2}
 * stage input 300 mV
 ibias9 vdda ib9 20u
-xbias9 vrefp vrefn ib9 0 0 0 trim3 loop9 loop9 vbn9 vbp9 vbnv9 vdda 0 bias
+xbias9 vrefp vrefn cm ib9 0 0 0 trim3 loop9 loop9 vbn9 vbp9 vbnv9 vdda 0 bias
 ctn9 tn9 0 540f
 rtn9 tn9 stn9 1g
 vtn9 stn9 0 {vcm + 1 * a * 300m / 2}
@@ -158,7 +159,7 @@ xheadtin9 tin9 tinh9 vbn9 vbp9 vddd 0 half_delay
 .ic v(tn9)={vcm + a * 300m / 2} v(tp9)={vcm - a * 300m / 2}
 * stage input 400 mV
 ibias10 vdda ib10 20u
-xbias10 vrefp vrefn ib10 0 0 0 trim3 loop10 loop10 vbn10 vbp10 vbnv10 vdda 0 bias
+xbias10 vrefp vrefn cm ib10 0 0 0 trim3 loop10 loop10 vbn10 vbp10 vbnv10 vdda 0 bias
 ctn10 tn10 0 540f
 rtn10 tn10 stn10 1g
 vtn10 stn10 0 {vcm + 1 * a * 400m / 2}
