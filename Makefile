@@ -96,16 +96,19 @@ trim: all
 
 # each block's shortest bench, the front end's thresholds and the code centres at the
 # crossings of benches/crossings.toml, which CI does not run (about seven hours of one thread)
-CROSS_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+CROSS_CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1; next} corner && /^name/ {print $$3; corner = 0}' \
+  benches/crossings.toml | tr -d '"' | paste -sd, -)
 CROSS_BENCHES := vtc residue_gen cutoff_clock cdac_half phase_gen conversion_control logic_delay \
-  bias_loop fia_replica fia threshold crossing
+  bias_loop fia_replica fia threshold
+CROSS_SIM = signoff sim benches/crossings.toml --corner $(CROSS_CORNERS) --samples 0 -j $${CROSS_JOBS:-$$(nproc)}
 
 crossings: all
 	@mkdir -p build/records
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
-	  -j $$(nproc) --out build/crossings > build/records/crossings.log 2>&1; \
-	  status=$$?; python3 -m gelres.crossings build/records/crossings.md benches/crossings.toml \
-	  build/crossings build/records/crossings.log && exit $$status
+	$(CROSS_SIM) $(CROSS_BENCHES) --out build/crossings/blocks > build/records/crossings.log 2>&1; \
+	  blocks=$$?; $(CROSS_SIM) centres --out build/crossings/centres >> build/records/crossings.log 2>&1; \
+	  centres=$$?; python3 -m gelres.crossings build/records/crossings.md benches/crossings.toml \
+	  build/records/crossings.log build/crossings/blocks build/crossings/centres && \
+	  [ $$blocks = 0 ] && [ $$centres = 0 ]
 
 # bridge delays of the conversion control at every corner, rewrites spice/logic_delay.spice
 logic-delay: venv

@@ -341,6 +341,12 @@ so and signoff/pending holds it.
      - Costs SNDR margin
      - The thd post prints the largest bin that is no harmonic.
      - thd bench
+   * - R3-1
+     - At ss, 1.26 V, 0 C the thresholds moved in by a third, as Tu
+       falls with VDDD and Kvtc fell with temperature.
+     - Blocks function
+     - Degenerated VTC over a replica-held current, trim centred on VDDD.
+     - crossing bench, make crossings
    * - R3-2
      - Documents blamed the extracted FIA's miss on GN and GP, promised
        start-up after two conversions from power-up, and gave no pin

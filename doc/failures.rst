@@ -300,6 +300,61 @@ VTCs precharged before the residue edges were out
    the residue edges RP and RN, so DONE, the VTC precharge and START all
    follow the residue generator at every corner.
 
+Thresholds moved in at ss, 1.26 V, 0 C
+   With slow transistors at the high supply and the cold end, the slow
+   corner's codes put the -200 and +200 mV code centres into codes -3 and
+   +3 with 375 mV of residue (crossing bench, commit 39d152e), and the
+   threshold bench at mid codes found the thresholds at -171, -101, -31,
+   +39, +108 and +176 mV. Two drifts added up there. Tu, mostly gate delay,
+   falls about 19 % from 1.14 to 1.26 V and holds with temperature, while
+   Kvtc held with the supply and fell about 20 % from 0 to 80 C, because
+   the input device ran in strong inversion over 2.1 kOhm and g followed
+   its mobility. The locked corners pair the cold end with the low supply
+   and the hot end with the high one, so there the two drifts cancelled.
+   The VTC's input is now degenerated (W 7 um, L 0.13 um over 4.2 kOhm),
+   and the bias block takes a replica of that branch, gate on VCM, out of
+   the trim DAC's current, so the ramp current at VCM no longer follows the
+   input device's threshold. Kvtc then holds within 3 % over the supply
+   and temperature at each process (vtc bench). Tu's supply drift remains,
+   so the trim procedure sets the span at the tester's VDDD to
+   (1.2 V / VDDD)^2, which centres it over 1.14 to 1.26 V.
+
+Degenerated VTC input, first trials
+   Degeneration alone (W 6 um, L 0.2 um) left Kvtc falling 8 to 11 % from
+   0 to 80 C, although g/I^2 moved only 4 %, because the first inverter's
+   trip rose about 20 mV and the charge that Y and S take from X at EN
+   grew. An input at L 0.13 um, whose g rises a little with temperature,
+   and a resized first inverter took that out. The linear input then made
+   the last edge 959 to 977 ps late at typical against 922 ps, which W 7 um,
+   a stronger chain and a smaller MIM brought back to 892 ps. With the
+   wider first inverter Kvtc rose 5 to 8 % from 1.14 to 1.26 V, because the
+   swing follows VDDD while the reference holds the current, so a 43 kOhm
+   rppd from Y draws a current that grows with the swing. The trip still
+   moved 82 mV with VDDD at ss against 57 mV at ff, so slow at 1.26 V, 0 C
+   read 5.8 % low while fast rose 4 to 5 %. A first inverter at L 0.2 um,
+   a 4 um MN1 and a replica 8 % stronger than the VTC's branch evened them.
+   gm R of 5 was not reachable: Kvtc and the edge times fix I/g near 0.4 V,
+   and the body effect holds g R near 1/n, so the design balances the
+   temperature terms at gm R of about 2.5 instead.
+
+Current-set delay cell, tried and not taken
+   A delay cell whose Tu follows a starving current would hold over the
+   supply as Kvtc does. Every form tried missed at the flash's tap load
+   (four arbiter inputs, the next cell and a copy inverter) within the
+   94 ps of Tu. With the starving device below the ramp node and the
+   switch below it, each VBN unit (W 2 um, L 1 um) drew about 2.2 fC of
+   channel charge from VBN at every turn-on, so VBN fell 54 to 101 mV and
+   the chain stalled. With VBN held ideal, the starving devices' drains
+   capped the ramp at about 5 mV/ps. With the switch above (the landed
+   order), doubling the current moved Tu by 4 %, since the starving device
+   stays in triode. Starving devices of L 0.13 um on a bias line of their
+   own kicked VBN by only 2 to 4 mV, but about 53 ps of gate delay stayed
+   in Tu, and Tu still moved by -4.5 % and +5.1 % over the supply. A steered
+   tail and a cascoded starving device were also tried and gave 200 to
+   480 ps, because the ramp node then carries the output inverter that the
+   tap load needs. The delay cells stay as they are, and the trim
+   procedure centres their supply drift.
+
 Cut-off clock
 -------------
 

@@ -1,8 +1,9 @@
 """Record of the benches run at the crossings (make crossings).
 
-Usage: python3 -m gelres.crossings OUT CONFIG FOLDER SIGNOFF_LOG, where FOLDER is
-the --out folder of the signoff sim run and SIGNOFF_LOG what it printed. A bench
-and corner that left no figure are written as failed, and the exit status is 1.
+Usage: python3 -m gelres.crossings OUT CONFIG SIGNOFF_LOG FOLDER [FOLDER ...], where
+each FOLDER is the --out folder of a signoff sim run and SIGNOFF_LOG what they
+printed. A bench and corner that left no figure are written as failed, and the
+exit status is 1.
 """
 
 import os
@@ -83,18 +84,27 @@ def bench_table(bench, names, runs):
     return lines + [""], complete
 
 
-def record(out, config, folder, signoff_log):
+def bench_folders(folders):
+    """Each bench's run folder, from the spec folders of the runs."""
+    benches = {}
+    for folder in folders:
+        spec = os.path.join(folder, "spec")
+        if not os.path.isdir(spec):
+            raise BenchDataError(f"{spec}: no runs")
+        for bench in os.listdir(spec):
+            path = os.path.join(spec, bench)
+            if os.path.isdir(path):
+                benches[bench] = path
+    return benches
+
+
+def record(out, config, signoff_log, folders):
     rows, corners = read_config(config)
     figures = bench_figures(rows)
-    spec = os.path.join(folder, "spec")
-    if not os.path.isdir(spec):
-        raise BenchDataError(f"{spec}: no runs")
-    lines = ["# Crossings", "", f"Runs in {folder}, corners of {config}, schematic.", ""]
+    benches = bench_folders(folders)
+    lines = ["# Crossings", "", f"Runs in {', '.join(folders)}, corners of {config}, schematic.", ""]
     complete = True
-    for bench in sorted(os.listdir(spec)):
-        path = os.path.join(spec, bench)
-        if not os.path.isdir(path):
-            continue
+    for bench, path in sorted(benches.items()):
         runs = []
         for corner in corners:
             run = os.path.join(path, corner)
@@ -116,11 +126,11 @@ def record(out, config, folder, signoff_log):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: python3 -m gelres.crossings OUT CONFIG FOLDER SIGNOFF_LOG", file=sys.stderr)
+    if len(argv) < 5:
+        print("usage: python3 -m gelres.crossings OUT CONFIG SIGNOFF_LOG FOLDER [FOLDER ...]", file=sys.stderr)
         return 2
     try:
-        complete = record(*argv[1:])
+        complete = record(argv[1], argv[2], argv[3], argv[4:])
     except (BenchDataError, OSError, KeyError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,10 @@ thresholds at two VTC_TRIM codes, fit the compression with RITC off, and
 measure the RITC term at mid codes. VTC_TRIM brings the thresholds to
 their places, and DT_TRIM is the code whose RITC term cancels the third
 harmonic of the 80 mVpp test sine.
+
+Tu shortens with VDDD while Kvtc holds, so the span of the thresholds goes
+as VDDD^-2. The procedure trims the span at the tester's supply to the
+value that puts it at 1 at 1.2 V, which centres it over 1.14 to 1.26 V.
 """
 
 import math
@@ -25,6 +29,9 @@ THRESHOLD_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
 PROBE_OFFSETS = (-0.045, -0.015, 0.015, 0.045)
 COMPRESSION_LEVELS = (-0.04, -0.024, -0.008, 0.008, 0.024, 0.04)
 LEVEL_BUDGET = 30
+NOMINAL_SUPPLY = 1.2
+SUPPLY_EXPONENT = 2.0
+SUPPLY_RANGE = (1.1, 1.3)
 
 
 def residue_code(vout):
@@ -77,10 +84,17 @@ def vtc_slope(span_mid, span_probe):
     return slope
 
 
-def vtc_code(span_mid, span_probe):
-    """VTC_TRIM that brings the span to 1, from spans at the mid and probe codes."""
+def span_target(supply):
+    """Span at the tester's VDDD that becomes 1 at the nominal supply."""
+    if not SUPPLY_RANGE[0] <= supply <= SUPPLY_RANGE[1]:
+        raise BenchDataError(f"a VDDD of {supply} V is outside the trim's range")
+    return (NOMINAL_SUPPLY / supply) ** SUPPLY_EXPONENT
+
+
+def vtc_code(span_mid, span_probe, target=1.0):
+    """VTC_TRIM that brings the span to target, from spans at the mid and probe codes."""
     slope = vtc_slope(span_mid, span_probe)
-    return int(np.clip(round(MID_CODE - math.log(span_mid) / slope), 0, 15))
+    return int(np.clip(round(MID_CODE - math.log(span_mid / target) / slope), 0, 15))
 
 
 def fit_compression(inputs, vouts):
@@ -122,11 +136,12 @@ def optimum_ratio(a3, b_mid):
     return -a3 * TEST_AMPLITUDE * 15 * math.pi / 32 / b_mid
 
 
-def procedure(measure):
+def procedure(measure, supply=NOMINAL_SUPPLY):
     """Run the procedure on measure(batches) -> one list of (stage code, residue code)
-    for each batch, a batch being (levels, vtc_code, dt_code, ritc). The batches
-    are independent, so a tester or a bench may run them side by side. Returns
-    the codes and what they rest on."""
+    for each batch, a batch being (levels, vtc_code, dt_code, ritc), at a VDDD of
+    supply volts. The batches are independent, so a tester or a bench may run
+    them side by side. Returns the codes and what they rest on."""
+    target = span_target(supply)
     ramp = threshold_levels()
     probe_ramp = threshold_levels(PROBE_OFFSETS)
     compression = list(COMPRESSION_LEVELS)
@@ -144,7 +159,7 @@ def procedure(measure):
 
     span_mid = threshold_span(ramp, codes[0][:len(ramp)])
     span_probe = threshold_span(probe_ramp, codes[1])
-    vtc = vtc_code(span_mid, span_probe)
+    vtc = vtc_code(span_mid, span_probe, target)
 
     if any(code != 0 for code in codes[0][len(ramp):] + codes[2]):
         raise BenchDataError("a compression level left code 0")
@@ -158,5 +173,6 @@ def procedure(measure):
 
     # dt_target_ratio: the dt that nulls the third harmonic, as a multiple of dt at mid codes
     return {"vtc_code": vtc, "dt_code": dt_code(a3, b_chosen), "gain": gain, "a3": a3, "b_mid": b_mid,
-            "b_chosen": b_chosen, "span_mid": span_mid, "span_probe": span_probe, "levels": count,
+            "b_chosen": b_chosen, "span_mid": span_mid, "span_probe": span_probe, "span_target": target,
+            "levels": count,
             "dt_target_ratio": optimum_ratio(a3, b_mid)}

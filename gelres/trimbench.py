@@ -55,7 +55,7 @@ def main():
             measured[batch[1:]] = (batch[0], records)
         return [[(r["code"], trim.residue_code(r["vout"])) for r in records] for records in runs]
 
-    result = trim.procedure(measure)
+    result = trim.procedure(measure, float(os.environ["SIGNOFF_VDDD"]))
     _, records_off = measured[(trim.MID_CODE, trim.MID_CODE, False)]
     reference = float(np.mean(windows(records_off)))
     levels, records = measured[(trim.MID_CODE, trim.MID_CODE, True)]
@@ -68,7 +68,7 @@ def main():
     dt_chosen = dt_at_full_residue(chosen, chosen_levels, reference)
     print(f"window_off_ns = {reference * 1e9:.4f}")
 
-    for key in ("span_mid", "span_probe", "gain", "a3", "b_mid", "b_chosen", "dt_target_ratio"):
+    for key in ("span_mid", "span_probe", "span_target", "gain", "a3", "b_mid", "b_chosen", "dt_target_ratio"):
         print(f"procedure {key}: {result[key]:.5g}")
     print(f"vtc_trim = {result['vtc_code']}")
     print(f"dt_trim = {result['dt_code']}")

@@ -14,7 +14,8 @@ def test_rows_give_each_bench_its_figures():
     figures = crossings.bench_figures(rows)
     assert "tres_error_ps_max" in figures["residue_gen"]
     assert figures["crossing"] == ["errors"]
-    assert "slow_high_cold" in corners and "slow" not in corners
+    assert figures["centres"] == ["errors"]
+    assert "slow_high_cold" in corners and "slow" not in corners and "centres" not in corners
 
 
 def test_run_figures_and_thresholds(tmp_path):
@@ -44,8 +45,21 @@ def test_record_marks_a_corner_that_did_not_run(tmp_path):
     write_run(tmp_path / "out" / "spec" / "crossing" / "slow_high_cold", "errors = 2\n", "command.log")
     (tmp_path / "signoff.log").write_text("row function_crossed, missed\n")
     out = tmp_path / "record.md"
-    assert not crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "out"), str(tmp_path / "signoff.log"))
+    assert not crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "signoff.log"), [str(tmp_path / "out")])
     text = out.read_text()
     assert "| slow_high_cold | 2 |" in text
     assert "| typ_low_cold | failed |" in text
     assert "row function_crossed, missed" in text
+
+
+def test_record_joins_runs_and_fails_without_one(tmp_path):
+    write_run(tmp_path / "a" / "spec" / "vtc" / "typ_low_cold", "kvtc_tu_ratio = 1.01\n")
+    write_run(tmp_path / "b" / "spec" / "centres" / "typ_low_cold", "errors = 0\n", "command.log")
+    (tmp_path / "signoff.log").write_text("")
+    out = tmp_path / "record.md"
+    crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "signoff.log"),
+                     [str(tmp_path / "a"), str(tmp_path / "b")])
+    text = out.read_text()
+    assert "### vtc" in text and "### centres" in text
+    with pytest.raises(BenchDataError):
+        crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "signoff.log"), [str(tmp_path / "none")])

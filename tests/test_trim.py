@@ -159,3 +159,27 @@ def test_spiceinit_without_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(OSError):
         runner.spiceinit(str(tmp_path))
+
+
+def test_span_target_centres_the_supply_range():
+    assert trim.span_target(1.2) == pytest.approx(1.0)
+    assert trim.span_target(1.14) == pytest.approx(1.108, abs=1e-3)
+    assert trim.span_target(1.26) == pytest.approx(0.907, abs=1e-3)
+    # the targets at the two ends land on the same span at 1.2 V
+    assert trim.span_target(1.14) * (1.14 / 1.2) ** 2 == pytest.approx(trim.span_target(1.26) * (1.26 / 1.2) ** 2)
+
+
+def test_vtc_code_follows_the_tester_supply():
+    # a stage whose span is 1 at mid code: at a low supply the procedure widens it, at a high one narrows it
+    stage = Stage(span=1.0)
+    low = trim.procedure(stage.batches, supply=1.14)
+    high = trim.procedure(stage.batches, supply=1.26)
+    expected = 8 + math.log(trim.span_target(1.14)) / math.log(1.0404)
+    assert abs(low["vtc_code"] - expected) <= 2.1
+    assert high["vtc_code"] < 8 < low["vtc_code"]
+
+
+@pytest.mark.parametrize("supply", [0.0, 1.8, float("nan")])
+def test_supply_outside_the_range_fails(supply):
+    with pytest.raises(BenchDataError):
+        trim.procedure(Stage().batches, supply=supply)

@@ -38,10 +38,10 @@ C {lab_pin.sym} 940 0 0 0 {name=l16 lab=VBNV}
 C {lab_pin.sym} 980 30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=VSS}
 T {3 VBNV units, as the bias block's diode: with MN2 they add up to the trim DAC's current} 1000 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=X}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=VSS}
-T {4.2 um with the first inverter's gates: Kvtc 1.03 ps/mV at typical} 1240 -70 0 0 0.2 0.2 {}
+T {4.6 um with the first inverter's gates: the stage's thresholds in place at mid code, typical} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MP4 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l21 lab=VDDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l22 lab=X}
