@@ -317,7 +317,11 @@ Thresholds moved in at ss, 1.26 V, 0 C
    input device's threshold. Kvtc then holds within 3 % over the supply
    and temperature at each process (vtc bench). Tu's supply drift remains,
    so the trim procedure sets the span at the tester's VDDD to
-   (1.2 V / VDDD)^2, which centres it over 1.14 to 1.26 V.
+   (1.2 V / VDDD)^2, which centres it over 1.14 to 1.26 V. Every code
+   centre then converts right at every crossing of those ranges (make
+   crossings at commit 093cc34). Against the other end of the passives
+   (ss with the bcs cards, ff with the wcs cards) four of the seven centres
+   still fail, because Kvtc follows the rppd and MIM cards and Tu does not.
 
 Degenerated VTC input, first trials
    Degeneration alone (W 6 um, L 0.2 um) left Kvtc falling 8 to 11 % from
@@ -486,6 +490,23 @@ Cut-off clock's charge lost to the precharge
    0.5 ns earlier, so the precharge took the charge and RITC added about
    1 ps (trim bench, typical). The precharge now ends when RST falls, and
    RITC adds 4.3 to 4.8 ps at +/-40 mV at mid codes.
+
+Steps bench at slow after the trim's DT_TRIM 12
+   Once the thresholds held at slow, the procedure picked DT_TRIM 12 there
+   instead of stopping, with dt at full residue 1.5 times its target. The
+   nominal steps bench at slow then read -35.44 dB against -52.21 dB with
+   DT_TRIM 8 (commit 8d98165), while the thd bench read -54.03 dB. The
+   steps bench has one warm-up, the first window at slow is 2.2 ns and the
+   next ones shrink from 1.149 to 1.116 ns over the levels, and the steps
+   run from +/-40 mV down, so the drift and the stronger RITC term read as
+   distortion. The procedure's dt and the start-up drift at slow are both
+   open, and thd_mismatch stays in pending.
+
+FIA bench without an operating point at ss, 1.26 V, 0 C
+   At that crossing ngspice's gmin and source stepping both failed, and the
+   fia bench gave no figure. With rshunt = 1e12, as the whole-stage decks
+   run, it gives a stage gain of 3.98 and -56.4 dB there, and the row
+   fia_gain_crossed keeps the case.
 
 Operating point at slow
    The wired stage's operating point failed at slow ("Transient op failed,

@@ -15,7 +15,7 @@ from .waveform import BenchDataError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOGS = ("run.log", "post.log", "command.log")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)$")
 THRESHOLD = re.compile(r"^threshold ([-+]\d+) mV found at ([-+]?[0-9.]+) mV")
 
 
@@ -42,7 +42,9 @@ def bench_figures(rows):
 
 
 def read_run(folder):
-    """Every 'name = number' line and located threshold that a run's logs hold."""
+    """Every 'name = number' line and located threshold that a run's logs hold. A run
+    in which ngspice reported an error gives no figure at all, since a measure that
+    failed keeps whatever it held."""
     values = {}
     found = False
     for log in LOGS:
@@ -53,6 +55,8 @@ def read_run(folder):
         with open(path, errors="replace") as handle:
             for line in handle:
                 line = line.strip()
+                if line.startswith("Error"):
+                    return {}
                 match = FIGURE.match(line)
                 if match:
                     try:

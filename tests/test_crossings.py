@@ -63,3 +63,13 @@ def test_record_joins_runs_and_fails_without_one(tmp_path):
     assert "### vtc" in text and "### centres" in text
     with pytest.raises(BenchDataError):
         crossings.record(str(out), "benches/crossings.toml", str(tmp_path / "signoff.log"), [str(tmp_path / "none")])
+
+
+def test_run_with_a_simulator_error_gives_no_figure(tmp_path):
+    write_run(tmp_path, "Error: Transient op failed, timestep too small\ncutoff_margin_ns = 0\n")
+    assert crossings.read_run(tmp_path) == {}
+
+
+def test_figure_with_wide_spacing(tmp_path):
+    write_run(tmp_path, "table_rise_error_ps =  1.11257e+01\n")
+    assert crossings.read_run(tmp_path)["table_rise_error_ps"] == pytest.approx(11.1257)

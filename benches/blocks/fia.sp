@@ -1,5 +1,6 @@
 * fia block bench: held residues through CDAC top plates into the FIA, window from its replica
-.option method=gear reltol=1e-4
+* rshunt: the operating point failed at ss, 1.26 V, 0 C without it
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * START after CLK rise by corner (typical 2.0 ns, slow 2.9 ns)
 .param slow = {vdd < 1.17 ? 1 : 0}
