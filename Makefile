@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record method-record layout pictures crossings
+.PHONY: all netlist clean test stage trim venv stdcell logic-delay thd-split-record reltol-record xtrtol-record method-record layout latchup pictures crossings
 
 all: netlist rtl venv stdcell layout
 
@@ -45,6 +45,7 @@ clean:
 test: netlist rtl venv
 	python3 -m pytest -q tests
 	$(MAKE) logic
+	$(MAKE) latchup
 
 # whole stage at typical: the codes bench lists each level's code and
 # residue, the THD bench gives the figure (two ngspice runs side by side)
@@ -156,6 +157,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@! grep -q "Error parsing" build/layout/$*.log || { grep "Error parsing" build/layout/$*.log; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# the kit's deck passes an N+ shape with any part near a tie, so each part is checked
+latchup: layout venv
+	$(VENV)/bin/python -m gelres.latchup $(patsubst %,build/gds/%.gds,$(DRAWN))
 
 # layout pictures for the documents
 pictures: layout

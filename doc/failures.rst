@@ -641,6 +641,13 @@ Source and drain bars on short devices
    VSS. The bars sit at mid height split between the strips, and the short
    devices are drawn without a ring, their sources leaving downwards.
 
+Latch-up spacing in the cut-off clock
+   The TVC's mirror devices MNO (13 fingers) and MNDI (19 fingers) have no
+   ring, and parts of them lay up to 33 um from the nearest tie, which
+   breaks LU.b (20 um). The kit's DRC deck did not flag them, because part
+   of each device lies near a neighbour's ring. Each short device now has a
+   tap strip under its sources, and `make latchup` checks each part.
+
 Resistors missing in LVS
    Magic's GDS carries no EXTBlock over rppd, so LVS found no resistor in
    the layout. A KLayout step adds it.

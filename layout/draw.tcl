@@ -113,7 +113,8 @@ proc core::mos {top inst kind w l nf drain gate source bulk x y {direction up}} 
     set sides [expr {$narrow ? 0 : 1}]
 
     # short fingers in a row leave no room for two bars across them, so such an nmos has
-    # no ring (the substrate is tied by its neighbours) and its sources leave downwards
+    # no ring; its sources leave downwards, and a tap strip below them ties the substrate
+    # along its whole length (latch-up: no N+ active over 20 um from a tie)
     set short [expr {$nf > 1 && $w < 1.0}]
     if {$short && $kind ne "nmos"} { error "$inst: short multi-finger pmos is not drawn" }
     set ring [expr {$short ? "guard 0 botc 0" : "guard 1 botc 1"}]
@@ -192,10 +193,19 @@ proc core::mos {top inst kind w l nf drain gate source bulk x y {direction up}} 
 
     # a lone bottom gate contact is under Metal1's minimum area
     if {$short} {
+        # tap strip, its Metal2 bar 0.36 clear of the source bar
+        set tap_y [expr {$source_y - 0.66}]
+        set tap_x1 [expr {[lindex $columns 0] - 0.2}]
+        paint_box psubdiff $bx1 [expr {$tap_y - 0.15}] $bx2 [expr {$tap_y + 0.15}]
+        paint_box psubdiffcont [expr {$bx1 + 0.07}] [expr {$tap_y - 0.08}] [expr {$bx2 - 0.07}] [expr {$tap_y + 0.08}]
+        paint_box metal1 $tap_x1 [expr {$tap_y - 0.15}] $bx2 [expr {$tap_y + 0.15}]
+        via via1 [lindex $columns 0] $tap_y
+        paint_box metal2 $slot_x1 [expr {$tap_y - 0.15}] $slot_x2 [expr {$tap_y + 0.15}]
+        lappend pins [list $bulk [lindex $columns 0] $tap_y $direction]
         lappend pins [list $source [lindex $columns 1] $source_y $direction]
         lappend pins [list $drain [lindex $columns 2] $drain_y $direction]
         lappend pins [list $gate [lindex $columns 3] $gate_y $direction]
-        if {$direction eq "down"} { foreach k {1 2 3} y [list $source_y $drain_y $gate_y] { stack [lindex $columns $k] $y 0.2 } }
+        if {$direction eq "down"} { foreach k {0 1 2 3} y [list $tap_y $source_y $drain_y $gate_y] { stack [lindex $columns $k] $y 0.2 } }
         return [list $slot_x2 [expr {$gate_y + 0.15}]]
     }
     lassign [extent $contacts] - bottom_y - -

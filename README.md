@@ -145,6 +145,13 @@ not known to be the whole cause of the low figures. The cells are drawn in
 plain rows and are far larger than the core's budget. The planted layout
 fault crosses one half of the FIA's input pair and is caught by LVS.
 
+The kit's latch-up rule LU.b limits the distance from N+ active in the
+substrate to a substrate tie to 20 um. The kit's DRC deck passes a device
+when any part of it is that close, so `make latchup` (part of `make test`)
+judges each part of the N+ active of the three cells. Short multi-finger
+NMOS devices, which have no guard ring, carry a tap strip along their
+sources. All three cells pass.
+
 ![FIA layout](doc/layout_fia.png)
 
 ## Crossed corners
@@ -210,7 +217,7 @@ are in `requirements.txt`.
 
 ```
 make stage    # whole stage at typical: codes, residues and THD
-make test     # measurement and trim tests, and the logic testbench
+make test     # measurement and trim tests, the logic testbench and the drawn cells' latch-up spacing
 ```
 
 Both commands build what they need first, the Python venv in `build/venv`
@@ -221,8 +228,8 @@ procedure at every corner, which rewrites `trim/codes.csv`), `make crossings`
 (the blocks and the code centres at the crossings of the ranges, about an
 hour and a half on 8 threads, which writes `build/records/crossings.md`) and
 `make logic-delay` (the bridge delays of the logic at every corner, which
-rewrites `spice/logic_delay.spice`), `make layout` and `make pictures` (the
-drawn cells and their pictures), and the records `make thd-split-record`,
+rewrites `spice/logic_delay.spice`), `make layout`, `make latchup` and
+`make pictures` (the drawn cells, their latch-up spacing and their pictures), and the records `make thd-split-record`,
 `make reltol-record`, `make xtrtol-record` and `make method-record`, which
 write to `build/records/`. CI runs `.ci/run`.
 
