@@ -643,8 +643,9 @@ Source and drain bars on short devices
 
 Latch-up spacing in the cut-off clock
    The TVC's mirror devices MNO (13 fingers) and MNDI (19 fingers) have no
-   ring, and parts of them lay up to 33 um from the nearest tie, which
-   breaks LU.b (20 um). The kit's DRC deck did not flag them, because part
+   ring, and parts of them lay up to 33 um from the nearest tie (make
+   latchup on the drawn cell of commit 595a90b), which breaks LU.b
+   (20 um). The kit's DRC deck did not flag them, because part
    of each device lies near a neighbour's ring. Each short device now has a
    tap strip under its sources, and `make latchup` checks each part.
 

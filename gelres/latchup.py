@@ -15,8 +15,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 REACH_UM = 20.0
 
-# the kit's deck flags an N+ shape only if no part of it is in reach, so a long device
-# with a tie at one end passes it; here each part is judged
+# sizing mode close to a circle, so a tie reaches as far along a diagonal as along an axis
 ROUND = 5
 
 

@@ -150,7 +150,7 @@ substrate to a substrate tie to 20 um. The kit's DRC deck passes a device
 when any part of it is that close, so `make latchup` (part of `make test`)
 judges each part of the N+ active of the three cells. Short multi-finger
 NMOS devices, which have no guard ring, carry a tap strip along their
-sources. All three cells pass.
+sources. All three drawn cells pass (CI run of commit 3460a77).
 
 ![FIA layout](doc/layout_fia.png)
 
@@ -229,9 +229,10 @@ procedure at every corner, which rewrites `trim/codes.csv`), `make crossings`
 hour and a half on 8 threads, which writes `build/records/crossings.md`) and
 `make logic-delay` (the bridge delays of the logic at every corner, which
 rewrites `spice/logic_delay.spice`), `make layout`, `make latchup` and
-`make pictures` (the drawn cells, their latch-up spacing and their pictures), and the records `make thd-split-record`,
-`make reltol-record`, `make xtrtol-record` and `make method-record`, which
-write to `build/records/`. CI runs `.ci/run`.
+`make pictures` (the drawn cells, their latch-up spacing and their
+pictures), and the records `make thd-split-record`, `make reltol-record`,
+`make xtrtol-record` and `make method-record`, which write to
+`build/records/`. CI runs `.ci/run`.
 
 ## Where things are
 
